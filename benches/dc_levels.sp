@@ -1,0 +1,72 @@
+* dc_levels: eight DC levels converted by the whole circuit
+
+.include ../spice/azurite_adc.spice
+
+* levels, differential volts; uneven so that D4 to D10 each take -1, 0 and +1 across the set
+.param l1=-0.5 l2=-0.4144 l3=-0.2407 l4=-0.0384 l5=0.0464 l6=0.2541 l7=0.3779 l8=0.5
+.param cmi=0.9 tedge=2n tstop=18.8u
+
+.include board.spice
+
+* driver, 50 ohm a side; the level moves in mid-track, 1 us before each sampling instant
+vdriver_p drive_p 0 pwl(0 {cmi+l5/2}
++ 1.02u {cmi+l5/2} {1.02u+tedge} {cmi+l4/2}
++ 3.02u {cmi+l4/2} {3.02u+tedge} {cmi+l1/2}
++ 5.02u {cmi+l1/2} {5.02u+tedge} {cmi+l8/2}
++ 7.02u {cmi+l8/2} {7.02u+tedge} {cmi+l2/2}
++ 9.02u {cmi+l2/2} {9.02u+tedge} {cmi+l7/2}
++ 11.02u {cmi+l7/2} {11.02u+tedge} {cmi+l3/2}
++ 13.02u {cmi+l3/2} {13.02u+tedge} {cmi+l6/2}
++ 15.02u {cmi+l6/2} {15.02u+tedge} {cmi+l4/2}
++ 17.02u {cmi+l4/2} {17.02u+tedge} {cmi+l5/2})
+vdriver_n drive_n 0 pwl(0 {cmi-l5/2}
++ 1.02u {cmi-l5/2} {1.02u+tedge} {cmi-l4/2}
++ 3.02u {cmi-l4/2} {3.02u+tedge} {cmi-l1/2}
++ 5.02u {cmi-l1/2} {5.02u+tedge} {cmi-l8/2}
++ 7.02u {cmi-l8/2} {7.02u+tedge} {cmi-l2/2}
++ 9.02u {cmi-l2/2} {9.02u+tedge} {cmi-l7/2}
++ 11.02u {cmi-l7/2} {11.02u+tedge} {cmi-l3/2}
++ 13.02u {cmi-l3/2} {13.02u+tedge} {cmi-l6/2}
++ 15.02u {cmi-l6/2} {15.02u+tedge} {cmi-l4/2}
++ 17.02u {cmi-l4/2} {17.02u+tedge} {cmi-l5/2})
+rdriver_p drive_p inp 50
+rdriver_n drive_n inn 50
+
+* reset and static controls
+vreset reset_source 0 pwl(0 0 20n 0 20.2n {vdd})
+rreset reset_source rst_n 1k
+renable vdd enable 1k
+rtest_hold test_hold 0 1k
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+
+xdut vdd vss inp inn vcm vrefp vrefn ibias clk rst_n enable test_hold trim0 trim1 trim2 trim3
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid azurite_adc
+
+* code outputs load, a pad driver input each
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+ccode4 code4 0 5f
+ccode5 code5 0 5f
+ccode6 code6 0 5f
+ccode7 code7 0 5f
+ccode8 code8 0 5f
+ccode9 code9 0 5f
+cvalid valid 0 5f
+
+.tran 0.1n {tstop}
+
+.control
+save vdd inp inn vrefp vrefn valid xdut.bs code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+run
+let bs = v(xdut.bs)
+set wr_singlescale
+set wr_vecnames
+wrdata dc_levels.data vdd bs valid inp inn vrefp vrefn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+.endc
+
+.end

@@ -1,0 +1,73 @@
+"""Spurious-free dynamic range of the held samples that sfdr.sp writes (sfdr.data).
+
+Each sample is the differential ota output at a rising edge of strobe. The last SAMPLES of them
+hold CYCLES input periods exactly, so the record is coherent and needs no window.
+"""
+
+import argparse
+import sys
+
+import numpy
+
+import waveform
+
+SAMPLES = 64
+CYCLES = 2023
+
+
+def folded_bin(harmonic, cycles, samples):
+    place = harmonic * cycles % samples
+    return min(place, samples - place)
+
+
+def spectrum(samples):
+    """Amplitude of each bin from 0 to N/2 of a real record."""
+    count = len(samples)
+    amplitude = numpy.abs(numpy.fft.rfft(samples - numpy.mean(samples))) / count
+    amplitude[1:count // 2] *= 2
+    return amplitude
+
+
+def measure(samples, cycles):
+    count = len(samples)
+    amplitude = spectrum(samples)
+    tone = folded_bin(1, cycles, count)
+    if tone == 0 or numpy.argmax(amplitude[1:]) + 1 != tone:
+        raise waveform.WaveformError(f"the largest bin is {numpy.argmax(amplitude[1:]) + 1}, not the tone's bin {tone}")
+    others = amplitude.copy()
+    others[[0, tone]] = 0
+    spur = int(numpy.argmax(others))
+    return {
+        "sfdr_db": waveform.decibels(amplitude[tone] / max(others[spur], 1e-300)),
+        "spur_bin": spur,
+        "tone_mv": amplitude[tone] * 1e3,
+        "hd2_db": waveform.decibels(amplitude[folded_bin(2, cycles, count)] / amplitude[tone]),
+        "hd3_db": waveform.decibels(amplitude[folded_bin(3, cycles, count)] / amplitude[tone]),
+    }
+
+
+def held_samples(columns, count):
+    time, logic = columns["time"], float(numpy.median(columns["vdd"])) / 2
+    edges = waveform.crossings(time, columns["strobe"], logic, rising=True)
+    if len(edges) < count:
+        raise waveform.WaveformError(f"{len(edges)} strobes found, {count} are needed")
+    return numpy.array([waveform.at(time, columns["outp"], edge) - waveform.at(time, columns["outn"], edge) for edge in edges[-count:]])
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("file", nargs="?")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    args = parser.parse_args(argv[1:])
+    try:
+        columns = waveform.read(waveform.run_file("sfdr.data", [argv[0], *[args.file] * bool(args.file)]), ["vdd", "strobe", "outp", "outn"])
+        figures = measure(held_samples(columns, args.samples), args.cycles)
+    except waveform.WaveformError as error:
+        waveform.fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,79 @@
+* startup: rails, bias and common-mode feedback from zero
+
+.include ../spice/azurite_adc.spice
+
+* preset = 1 holds inp, inn and vcm at 0.9 V before the supply ramps
+.param preset=0 tramp=1u cmi=0.9
+
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vsubstrate vss 0 0
+
+vrefp_source refp_board 0 pwl(0 {preset*1.18} {tramp} 1.18)
+rrefp refp_board vrefp 10
+crefp vrefp 0 100n
+vrefn_source refn_board 0 pwl(0 {preset*0.62} {tramp} 0.62)
+rrefn refn_board vrefn 10
+crefn vrefn 0 100n
+vcm_source cm_board 0 pwl(0 {preset*0.9} {tramp} 0.9)
+rcm cm_board vcm 10
+ccm vcm 0 100n
+ibias_source vdd ibias pwl(0 0 {tramp} 10u)
+
+* clock starts with the supply
+vclock clock_source 0 pulse(0 {vdd} {tramp} 100p 100p 3.9n 8n)
+rclock clock_source clk 50
+
+vdriver_p drive_p 0 pwl(0 {preset*cmi} {tramp} {cmi})
+vdriver_n drive_n 0 pwl(0 {preset*cmi} {tramp} {cmi})
+rdriver_p drive_p inp 50
+rdriver_n drive_n inn 50
+
+vreset reset_source 0 pwl(0 0 {tramp+100n} 0 {tramp+100.2n} {vdd})
+rreset reset_source rst_n 1k
+renable vdd enable 1k
+rtest_hold test_hold 0 1k
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+
+xdut vdd vss inp inn vcm vrefp vrefn ibias clk rst_n enable test_hold trim0 trim1 trim2 trim3
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid azurite_adc
+
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+ccode4 code4 0 5f
+ccode5 code5 0 5f
+ccode6 code6 0 5f
+ccode7 code7 0 5f
+ccode8 code8 0 5f
+ccode9 code9 0 5f
+cvalid valid 0 5f
+
+.tran 0.2n 7u uic
+
+.control
+save vdd valid xdut.vboost xdut.vgh xdut.outp xdut.outn xdut.ib_ota xdut.ib_bb
+let runs = 0
+let passed = 0
+foreach start 0 1
+  alterparam preset = $start
+  reset
+  run
+  meas tran vboost_end avg v(xdut.vboost) from=6.8u to=7u
+  meas tran vgh_end avg v(xdut.vgh) from=6.8u to=7u
+  let outcm = v(xdut.outp)/2 + v(xdut.outn)/2
+  meas tran output_cm avg outcm from=6.8u to=7u
+  meas tran third_valid when v(valid)=0.8 rise=3
+  echo "preset $start: vboost $&vboost_end vgh $&vgh_end output cm $&output_cm"
+  let good = (abs(vboost_end - 1.85) < 0.0555) & (vgh_end > 0.9) & (vgh_end < vboost_end - 0.05) & (abs(output_cm - 0.9) < 0.05)
+  let passed = passed + good
+  let runs = runs + 1
+end
+let started = (passed = runs) & (runs = 2)
+print started
+.endc
+
+.end
