@@ -58,7 +58,7 @@ ccode8 code8 0 5f
 ccode9 code9 0 5f
 cvalid valid 0 5f
 
-.tran 0.1n {tstop}
+.tran 1n {tstop}
 
 .control
 save vdd inp inn vrefp vrefn valid xdut.bs code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

@@ -36,7 +36,7 @@ ccode8 code8 0 5f
 ccode9 code9 0 5f
 cvalid valid 0 5f
 
-.tran 0.1n {tsettle+tframe}
+.tran 1n {tsettle+tframe}
 .save i(vsupply)
 
 * the bench's own bias current is drawn from vdd too, so it is counted

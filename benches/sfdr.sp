@@ -69,7 +69,7 @@ cwire_sumn sumn vss 8f
 cwire_outp outp vss 15f
 cwire_outn outn vss 15f
 
-.tran 0.05n {tstart+samples*tcycle+2*tclk}
+.tran 0.1n {tstart+samples*tcycle+2*tclk}
 
 .control
 save vdd strobe outp outn

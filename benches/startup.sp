@@ -52,7 +52,7 @@ ccode8 code8 0 5f
 ccode9 code9 0 5f
 cvalid valid 0 5f
 
-.tran 0.2n 7u uic
+.tran 1n 7u uic
 
 .control
 save vdd valid xdut.vboost xdut.vgh xdut.outp xdut.outn xdut.ib_ota xdut.ib_bb
