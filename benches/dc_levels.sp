@@ -4,31 +4,27 @@
 
 * levels, differential volts; uneven so that D4 to D10 each take -1, 0 and +1 across the set
 .param l1=-0.5 l2=-0.4144 l3=-0.2407 l4=-0.0384 l5=0.0464 l6=0.2541 l7=0.3779 l8=0.5
-.param cmi=0.9 tedge=2n tstop=18.8u
+.param cmi=0.9 tedge=2n tstop=16u
 
 .include board.spice
 
-* driver, 50 ohm a side; the level moves in mid-track, 1 us before each sampling instant
-vdriver_p drive_p 0 pwl(0 {cmi+l5/2}
-+ 1.02u {cmi+l5/2} {1.02u+tedge} {cmi+l4/2}
-+ 3.02u {cmi+l4/2} {3.02u+tedge} {cmi+l1/2}
-+ 5.02u {cmi+l1/2} {5.02u+tedge} {cmi+l8/2}
-+ 7.02u {cmi+l8/2} {7.02u+tedge} {cmi+l2/2}
-+ 9.02u {cmi+l2/2} {9.02u+tedge} {cmi+l7/2}
-+ 11.02u {cmi+l7/2} {11.02u+tedge} {cmi+l3/2}
-+ 13.02u {cmi+l3/2} {13.02u+tedge} {cmi+l6/2}
-+ 15.02u {cmi+l6/2} {15.02u+tedge} {cmi+l4/2}
-+ 17.02u {cmi+l4/2} {17.02u+tedge} {cmi+l5/2})
-vdriver_n drive_n 0 pwl(0 {cmi-l5/2}
-+ 1.02u {cmi-l5/2} {1.02u+tedge} {cmi-l4/2}
-+ 3.02u {cmi-l4/2} {3.02u+tedge} {cmi-l1/2}
-+ 5.02u {cmi-l1/2} {5.02u+tedge} {cmi-l8/2}
-+ 7.02u {cmi-l8/2} {7.02u+tedge} {cmi-l2/2}
-+ 9.02u {cmi-l2/2} {9.02u+tedge} {cmi-l7/2}
-+ 11.02u {cmi-l7/2} {11.02u+tedge} {cmi-l3/2}
-+ 13.02u {cmi-l3/2} {13.02u+tedge} {cmi-l6/2}
-+ 15.02u {cmi-l6/2} {15.02u+tedge} {cmi-l4/2}
-+ 17.02u {cmi-l4/2} {17.02u+tedge} {cmi-l5/2})
+* driver, 50 ohm a side; the level moves 1 us after each sampling instant (1.216 us + 2 us k)
+vdriver_p drive_p 0 pwl(0 {cmi+l1/2}
++ 2.216u {cmi+l1/2} {2.216u+tedge} {cmi+l8/2}
++ 4.216u {cmi+l8/2} {4.216u+tedge} {cmi+l2/2}
++ 6.216u {cmi+l2/2} {6.216u+tedge} {cmi+l7/2}
++ 8.216u {cmi+l7/2} {8.216u+tedge} {cmi+l3/2}
++ 10.216u {cmi+l3/2} {10.216u+tedge} {cmi+l6/2}
++ 12.216u {cmi+l6/2} {12.216u+tedge} {cmi+l4/2}
++ 14.216u {cmi+l4/2} {14.216u+tedge} {cmi+l5/2})
+vdriver_n drive_n 0 pwl(0 {cmi-l1/2}
++ 2.216u {cmi-l1/2} {2.216u+tedge} {cmi-l8/2}
++ 4.216u {cmi-l8/2} {4.216u+tedge} {cmi-l2/2}
++ 6.216u {cmi-l2/2} {6.216u+tedge} {cmi-l7/2}
++ 8.216u {cmi-l7/2} {8.216u+tedge} {cmi-l3/2}
++ 10.216u {cmi-l3/2} {10.216u+tedge} {cmi-l6/2}
++ 12.216u {cmi-l6/2} {12.216u+tedge} {cmi-l4/2}
++ 14.216u {cmi-l4/2} {14.216u+tedge} {cmi-l5/2})
 rdriver_p drive_p inp 50
 rdriver_n drive_n inn 50
 
