@@ -1,4 +1,4 @@
-* board around the macro: supply, references, common mode, bias current and clock
+* board around the macro: supply, references, common mode and bias current
 
 vsupply vdd 0 {vdd}
 vsubstrate vss 0 0
@@ -14,7 +14,3 @@ vcm_source cm_board 0 0.9
 rcm cm_board vcm 10
 ccm vcm 0 100n
 ibias_source vdd ibias 10u
-
-* 125 MHz clock through its line impedance
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
-rclock clock_source clk 50

@@ -8,6 +8,10 @@
 
 .include board.spice
 
+* 125 MHz clock through its line impedance
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
+rclock clock_source clk 50
+
 * driver, 50 ohm a side; the level moves 1 us after each sampling instant (1.216 us + 2 us k)
 vdriver_p drive_p 0 pwl(0 {cmi+l1/2}
 + 2.216u {cmi+l1/2} {2.216u+tedge} {cmi+l8/2}
@@ -54,7 +58,10 @@ ccode8 code8 0 5f
 ccode9 code9 0 5f
 cvalid valid 0 5f
 
-.tran 1n {tstop}
+* start from the regulated rail; start-up from zero is the startup bench's
+.ic v(xdut.vboost)=1.85
+
+.tran 10n {tstop}
 
 .control
 save vdd inp inn vrefp vrefn valid xdut.bs code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

@@ -155,11 +155,11 @@ def deck(rigs, vdd, temp, with_boost, data):
             ]
     if with_boost:
         lines += [
-            "Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)",
-            "Rclk clk_src clk 100",
+            "Vpump pump_src 0 pulse(0 {vdd} 1n 200p 200p 7.8n 64n)",
+            "Rpump pump_src pump 1k",
             "Ibo ibo 0 5u",
-            "Xbo vdd 0 clk vboost ibo boost",
-            ".ic v(vboost)=1.85",
+            "Xbo vdd 0 pump vcm vboost ibo boost",
+            ".ic v(vboost)=1.85 v(xbo.start)=0",
         ]
     else:
         # the search only ranks codes, so vboost comes from a source to save the pump's edges

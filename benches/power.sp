@@ -6,6 +6,10 @@
 
 .include board.spice
 
+* 125 MHz clock through its line impedance
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
+rclock clock_source clk 50
+
 * driver at a DC level, 50 ohm a side
 vdriver_p drive_p 0 {cmi+level/2}
 vdriver_n drive_n 0 {cmi-level/2}

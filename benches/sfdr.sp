@@ -17,7 +17,7 @@ rdriver_n drive_n inn 50
 
 * rails and bias
 xbias vdd vss ibias ib_ota ib_bb ib_bo bias
-xboost vdd vss clk vboost ib_bo boost
+xboost vdd vss pump vcm vboost ib_bo boost
 xbridge_bias vdd vss vboost vgh inp inn ib_bb bridge_bias
 
 * sampler into the ota with set A as its hold-transfer feedback and set B as its next load
@@ -31,7 +31,8 @@ xlow vdd vss outp outn thl thh strobe dlo comparator
 
 * phases of one 16-period cycle, n = 0 at the sampling instant:
 * bs low 0..12, a reset outside 1..12, a in feedback 2..11, b_sv 2..10, b_sa 12..17,
-* b o-plates 2..11 and 12..17, bt 3..11, br 4..12, strobe 10..11, cm1 3..10, cm2 11..18
+* b o-plates 2..11 and 12..17, bt 3..11, br 4..12, strobe 10..11, cm1 3..10, cm2 11..18,
+* pump 3..4 and 11..12
 vbs bs_drive 0 pulse({high} 0 {tstart} {tedge} {tedge} {12*tclk-tedge} {tcycle})
 va_reset a_reset_drive 0 pulse({high} 0 {tstart+1*tclk} {tedge} {tedge} {11*tclk-tedge} {tcycle})
 va_feedback a_feedback_drive 0 pulse(0 {high} {tstart+2*tclk} {tedge} {tedge} {9*tclk-tedge} {tcycle})
@@ -44,6 +45,7 @@ vbr br_drive 0 pulse(0 {high} {tstart+4*tclk} {tedge} {tedge} {8*tclk-tedge} {tc
 vstrobe strobe_drive 0 pulse(0 {high} {tstart+10*tclk} {tedge} {tedge} {tclk-tedge} {tcycle})
 vcm1 cm1_drive 0 pulse(0 {high} {tstart+3*tclk} {tedge} {tedge} {7*tclk-tedge} {tcycle/2})
 vcm2 cm2_drive 0 pulse(0 {high} {tstart+11*tclk} {tedge} {tedge} {7*tclk-tedge} {tcycle/2})
+vpump pump_drive 0 pulse(0 {high} {tstart+3*tclk} {tedge} {tedge} {tclk-tedge} {tcycle/2})
 
 * each control through the output resistance of a logic driver
 rbs bs_drive bs 1k
@@ -62,6 +64,7 @@ rbr br_drive br 1k
 rstrobe strobe_drive strobe 1k
 rcm1 cm1_drive cm1 1k
 rcm2 cm2_drive cm2 1k
+rpump pump_drive pump 1k
 
 * routing between blocks, estimated
 cwire_sump sump vss 8f

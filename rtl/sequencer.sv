@@ -27,6 +27,7 @@ module sequencer (
     output logic       ck,
     output logic       cm1,
     output logic       cm2,
+    output logic       pump,
     output logic [9:0] code,
     output logic       valid
 );
@@ -232,6 +233,12 @@ module sequencer (
       cm2 <= cm_select;
       cm_select <= !cm_select;
     end
+  end
+
+  // boost pulse in the gap after each strobe, where no set is settling
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) pump <= 1'b0;
+    else pump <= (count_next[2:0] == 3'd3);
   end
 
   assign {a_sv, a_sa, a_fo, a_co, a_rp, a_rn, a_rz, a_fz} = set_a;

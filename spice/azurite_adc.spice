@@ -8,7 +8,7 @@
 
 * bias and rails
 xbias vdd vss ibias ib_ota ib_bb ib_bo bias
-xboost vdd vss clk vboost ib_bo boost
+xboost vdd vss pump vcm vboost ib_bo boost
 xbridge_bias vdd vss vboost vgh inp inn ib_bb bridge_bias
 
 * signal path
@@ -23,7 +23,7 @@ xhigh vdd vss outp outn thh thl ck dhi comparator
 xlow vdd vss outp outn thl thh ck dlo comparator
 
 xsequencer vdd vss clk rst_n enable test_hold dhi dlo bs bt br
-+ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz ck cm1 cm2
++ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz ck cm1 cm2 pump
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid sequencer_io
 
 * routing between blocks, estimated

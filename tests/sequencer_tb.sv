@@ -20,7 +20,7 @@ module sequencer_tb;
   logic dhi = 1'b0;
   logic dlo = 1'b1;
 
-  logic bs, bt, br, ck, cm1, cm2, valid;
+  logic bs, bt, br, ck, cm1, cm2, pump, valid;
   logic a_sv, a_sa, a_fo, a_co, a_rp, a_rn, a_rz, a_fz;
   logic b_sv, b_sa, b_fo, b_co, b_rp, b_rn, b_rz, b_fz;
   logic [9:0] code;
@@ -31,7 +31,7 @@ module sequencer_tb;
 
   wire [7:0] set_a = {a_sv, a_sa, a_fo, a_co, a_rp, a_rn, a_rz, a_fz};
   wire [7:0] set_b = {b_sv, b_sa, b_fo, b_co, b_rp, b_rn, b_rz, b_fz};
-  wire [32:0] outputs = {bs, bt, br, set_a, set_b, ck, cm1, cm2, code, valid};
+  wire [33:0] outputs = {pump, bs, bt, br, set_a, set_b, ck, cm1, cm2, code, valid};
 
   int failures = 0;
   int passed = 0;
@@ -59,11 +59,12 @@ module sequencer_tb;
   int bs_fall_count;
   int cm1_rises;
   int cm2_rises;
+  int pump_pulses;
   int pattern;
 
   // break-before-make bookkeeping: driver of each node in the previous period
   int previous_driver[0:6];
-  logic [32:0] previous_outputs;
+  logic [33:0] previous_outputs;
   bit previous_known = 1'b0;
 
   task automatic driver_of(input logic [7:0] value, input int node, output int driver, output int count);
@@ -216,10 +217,12 @@ module sequencer_tb;
     if (rst_n && previous_known) begin
       if (cm1 && !previous_outputs[12]) cm1_rises++;
       if (cm2 && !previous_outputs[11]) cm2_rises++;
+      if (pump && !previous_outputs[33]) pump_pulses++;
+      check(!(pump && previous_outputs[33]), "pump pulse longer than one period");
     end
 
     if (!rst_n)
-      check(bs && !bt && !br && !ck && set_a == SET_RESET && set_b == SET_RESET && !valid,
+      check(bs && !bt && !br && !ck && !pump && set_a == SET_RESET && set_b == SET_RESET && !valid,
             "reset state");
 
     if (rst_n && previous_known && !bs && previous_outputs[32]) bs_fall_count++;
@@ -245,6 +248,7 @@ module sequencer_tb;
       if (frame_convert && n >= 10 && n <= last && (n - 10) % 8 == 1) begin
         check(!ck && set_a == SET_OFF && set_b == SET_OFF, "release after strobe");
         check(!cm1 && !cm2, "cmfb gap after strobe");
+        check(pump, "pump pulse in the gap after strobe");
       end
 
       // code and valid
@@ -269,6 +273,7 @@ module sequencer_tb;
   initial begin
     int cm1_before;
     int cm2_before;
+    int pump_before;
     int valid_before;
     int falls_before;
 
@@ -297,9 +302,11 @@ module sequencer_tb;
     valid_before = valid_count;
     cm1_before = cm1_rises;
     cm2_before = cm2_rises;
+    pump_before = pump_pulses;
     frames(2);
     check(valid_count == valid_before, "no valid with enable low");
     check(cm1_rises - cm1_before >= 25 && cm2_rises - cm2_before >= 25, "cmfb runs with enable low");
+    check(pump_pulses - pump_before >= 60, "pump runs with enable low");
 
     // test_hold
     test_hold = 1'b1;
