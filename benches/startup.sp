@@ -2,6 +2,10 @@
 
 .include ../spice/azurite_adc.spice
 
+* Whole-circuit runs take reltol = 1e-3 and chgtol = 1e-13 to stay within their CPU budget.
+* Two conversions gave codes within 5 of those at reltol = 1e-4 (79 and 957 against 79 and 952).
+.options reltol=1e-3 chgtol=1e-13
+
 * preset = 1 holds inp, inn and vcm at 0.9 V before the supply ramps
 .param preset=0 tramp=1u cmi=0.9
 

@@ -48,6 +48,9 @@ module sequencer (
   localparam logic [7:0] SET_AROUND = 8'b0111_0000;
   localparam logic [7:0] SET_SAMPLE = 8'b1011_0000;
   localparam logic [7:0] SET_OPEN = 8'b0011_0000;
+  localparam logic [7:0] SET_HELD = 8'b0010_0000;
+  localparam logic [7:0] SA_SWITCH = 8'b0100_0000;
+  localparam logic [7:0] CO_SWITCH = 8'b0001_0000;
 
   logic [7:0] count;
   logic [7:0] count_next;
@@ -57,6 +60,7 @@ module sequencer (
   logic       convert_next;
   logic       hold_next;
   logic       cm_select;
+  logic       strobe;
 
   logic signed [1:0]  decision;
   logic signed [11:0] sum;
@@ -118,9 +122,15 @@ module sequencer (
       bt_next = (p >= 3) && (p <= FIRST_STROBE);
       br_next = hold_next || ((p >= 4) && (p <= FIRST_STROBE + 1));
 
-      if (p == 1 || p == last + 1) begin
+      // A set releases its s-plates first. Its references and Cs o-plate switches open a period
+      // later and Cf stays on the output, so no o-plate switch injects signal-dependent charge
+      // into a summing node that is still connected.
+      if (p == 1) begin
         set_a_next = SET_OFF;
-        set_b_next = SET_OFF;
+        set_b_next = SET_OPEN;
+      end else if (p == last + 1) begin
+        set_a_next = SET_OFF;
+        set_b_next = SET_HELD;
       end else if (p >= 2 && p <= last) begin
         offset = (p - 2) % STROBE_PERIOD;
         phase = (p - 2) / STROBE_PERIOD;
@@ -130,14 +140,18 @@ module sequencer (
           offset = STROBE_PERIOD;
           strobe_now = 1'b1;
         end else if (p >= FIRST_STROBE && offset == 1) begin
-          phase = -1;
+          phase = phase - 1;
+          offset = STROBE_PERIOD + 1;
           register_now = 1'b1;
         end
 
-        if (phase == 0) amplify = SET_AROUND;
-        else if (phase > 0) amplify = reference_switches(decision);
-        sample = (offset == STROBE_PERIOD) ? SET_OPEN : SET_SAMPLE;
-        if (phase < 0) sample = SET_OFF;
+        amplify = (phase == 0) ? SET_AROUND : reference_switches(decision);
+        if (offset == STROBE_PERIOD + 1) begin
+          amplify = amplify & ~SA_SWITCH;
+          sample = SET_HELD;
+        end else if (offset == STROBE_PERIOD) sample = SET_OPEN;
+        else if (offset == 2 && phase >= 2) sample = SET_SAMPLE & ~CO_SWITCH;
+        else sample = SET_SAMPLE;
 
         if (phase % 2 == 0) begin
           set_a_next = amplify;
@@ -173,7 +187,7 @@ module sequencer (
       bs <= 1'b1;
       bt <= 1'b0;
       br <= 1'b0;
-      ck <= 1'b0;
+      strobe <= 1'b0;
       set_a <= SET_RESET;
       set_b <= SET_RESET;
       decision <= 2'sd0;
@@ -189,7 +203,7 @@ module sequencer (
       bs <= bs_next;
       bt <= bt_next;
       br <= br_next;
-      ck <= ck_next;
+      strobe <= ck_next;
       valid <= 1'b0;
 
       // set b goes from reset to the ota through one open period
@@ -206,7 +220,7 @@ module sequencer (
         index <= 4'd0;
       end
 
-      if (register_now && ck) begin
+      if (register_now && strobe) begin
         decision <= decision_in;
         sum <= (sum <<< 1) + {{10{decision_in[1]}}, decision_in};
         index <= index + 4'd1;
@@ -218,6 +232,8 @@ module sequencer (
       end
     end
   end
+
+  assign ck = strobe;
 
   // cmfb phases, one dead period after each strobe
   always_ff @(posedge clk or negedge rst_n) begin

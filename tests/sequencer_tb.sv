@@ -12,9 +12,10 @@ module sequencer_tb;
   localparam logic [7:0] SET_AROUND = 8'b0111_0000;
   localparam logic [7:0] SET_SAMPLE = 8'b1011_0000;
   localparam logic [7:0] SET_OPEN = 8'b0011_0000;
+  localparam logic [7:0] SET_HELD = 8'b0010_0000;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic enable = 1'b0;
   logic test_hold = 1'b0;
   logic dhi = 1'b0;
@@ -106,25 +107,45 @@ module sequencer_tb;
     logic [7:0] amplify;
     logic [7:0] sample;
     int j;
+    int step;
     ea = SET_RESET;
     eb = SET_AROUND;
     if (!frame_convert || p == 0 || p >= last + 2) return;
-    if (p == 1 || p == last + 1) begin
+    if (p == 1) begin
       ea = SET_OFF;
-      eb = SET_OFF;
+      eb = SET_OPEN;
       return;
     end
-    if (p >= 10 && (p - 10) % 8 == 1) begin
+    if (p == last + 1) begin
       ea = SET_OFF;
-      eb = SET_OFF;
+      eb = SET_HELD;
       return;
     end
-    // j is the number of decisions already applied
-    if (p < 10) j = 0;
-    else if ((p - 10) % 8 == 0) j = (p - 10) / 8;
-    else j = (p - 10) / 8 + 1;
+
+    // j is the phase whose set is around the ota, step the period counted from its make
+    // (8 at its strobe, 9 at its release)
+    if (p < 10) begin
+      j = 0;
+      step = p - 2;
+    end else if ((p - 10) % 8 == 0) begin
+      j = (p - 10) / 8;
+      step = 8;
+    end else if ((p - 10) % 8 == 1) begin
+      j = (p - 10) / 8;
+      step = 9;
+    end else begin
+      j = (p - 10) / 8 + 1;
+      step = (p - 10) % 8 - 2;
+    end
     amplify = (j == 0) ? SET_AROUND : multiply(decision_used(j));
-    sample = (p >= 10 && (p - 10) % 8 == 0) ? SET_OPEN : SET_SAMPLE;
+    sample = SET_SAMPLE;
+    if (step == 8) sample = SET_OPEN;
+    if (step == 9) begin
+      // release: s-plates first, cf stays on the output
+      amplify = amplify & 8'b1011_1111;
+      sample = SET_HELD;
+    end
+    if (step == 0 && j >= 2) sample = SET_SAMPLE & 8'b1110_1111;
     if (j % 2 == 0) begin
       ea = amplify;
       eb = sample;
@@ -246,7 +267,7 @@ module sequencer_tb;
 
       // strobe, release, make
       if (frame_convert && n >= 10 && n <= last && (n - 10) % 8 == 1) begin
-        check(!ck && set_a == SET_OFF && set_b == SET_OFF, "release after strobe");
+        check(!ck && !set_a[6] && !set_b[6], "release after strobe: no set on the summing nodes");
         check(!cm1 && !cm2, "cmfb gap after strobe");
         check(pump, "pump pulse in the gap after strobe");
       end
@@ -281,7 +302,8 @@ module sequencer_tb;
     pattern = 0;
     frame_index = 0;
 
-    // reset, then release away from a clock edge
+    // power-on reset edge, then release away from a clock edge
+    #1 rst_n = 1'b0;
     repeat (3) @(negedge clk);
     #1 rst_n = 1'b1;
     enable = 1'b1;

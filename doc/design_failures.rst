@@ -1,0 +1,136 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic at tt
+unless the entry names another corner.
+
+Kit models
+----------
+
+Broken nfet_01v8_lvt bins
+   An nfet_01v8_lvt of W = 4 um with nf = 4 (and W = 4, nf = 2, L = 1) stops ngspice with
+   "Pclm not positive" or a negative Vsat, and W = 6, nf = 6 conducts almost nothing. The kit bins
+   by total width and the 3 to 6 um bins at these lengths are broken. Every switch, mirror and
+   replica is built from units of one tested size (2 um switches, 1 um replica), and mirrors
+   balance finger widths, because equal widths with nf = 2 against nf = 4 mirrored 16 % apart.
+
+Wider switch units do not track the replica
+   Units of 8 and 10 um (the next working bin) conduct 1.30, 1.60 and 1.12 times the 1 um
+   replica per um at 27, -40 and 125 C, where 2 um units track it at 1.00. The bridge switches
+   stay in 2 um units, so the sampler keeps 297 devices.
+
+Sampler and bridge_bias
+-----------------------
+
+Replica read low
+   With 0.2 V of overdrive, the replica's 160 mV drop reads about 30 % below the small-signal gate
+   resistance, and an AC trim search picked the wrong code. The search now runs transients at
+   the hold swing, and r at code 0 is centred 11 % above the replica.
+
+Error amplifier offset
+   A five-transistor amplifier with its output near vboost put the replica 8 to 16 % off r. A
+   cascoded input pair, a wide long lvt load and a 160 mV replica drop bring it within about 1 %.
+
+Track bandwidth
+   With r = 400 ohm the track bandwidth was 106 MHz at ss_hot. A 296 ohm gate, R_iso = 130 ohm
+   and an 80 um vcm switch give 151 MHz.
+
+Switch body on vss
+   With the bridge NMOS bodies on vss the switch measured 4 kohm at ss_cold and 1.0 V input
+   common mode, so the bridge could not balance. The bodies sit on the sensed input common mode,
+   which needs a deep n-well under these switches in the layout.
+
+Slow vgh start-up
+   The error amplifier slews 60 pF with 5 uA, about 20 us. A kick device pulls vgh up while the
+   replica is off, which cuts this to 5.6 us.
+
+Boost
+-----
+
+Start-up deadlock
+   Level shifters on vboost could not start from vboost = 0.85 V at ss_cold. The pump switch
+   gates are driven from vdd.
+
+Reference followed the corner
+   A reference of ib times 185 kohm moved with the resistor corner and temperature and put vboost
+   at 2.12 V at ss_hot (2.22 V on the flying node) and 1.48 V at ff_cold. The comparator now
+   weighs a matched res_high_po divider of vboost against vcm, so the level is a resistor ratio
+   times a board voltage.
+
+Offset from unequal comparator loads
+   The StrongARM fed a NOR gate from one output and an inverter from the other, which moved the
+   regulated level by -55 mV and then +25 mV. Identical inverters on both outputs bring it within
+   10 mV at every corner.
+
+Flying node below ground
+   The plate fell before the flying node was clamped, so the node went below ground and one
+   device saw 2.25 V. The charge switch now closes before the plate falls, sized for the plate
+   current. At ff_cold the charge switch's channel charge still lifts the node to 2.018 V, which
+   stays open (see signoff/pending).
+
+Simulation cost of the whole circuit
+   The first boost clocked two StrongARM comparators and its pump logic at every clk edge, and
+   took about 90 % of a whole-circuit run: 300 ns of the whole circuit took 255 s. The pump is
+   now clocked by the sequencer's pump pulse, once a phase in the gap after each strobe, where
+   no capacitor set is settling, and nothing in the boost switches between pulses. The rest of
+   the cost is about 27 solver points in every quiet clk period from the clock edges and 3 ms an
+   iteration for about 780 devices, so eight conversions still take more than the 5 CPU-minutes
+   planned (see signoff/pending).
+
+OTA and mdac
+------------
+
+Low DC gain
+   PMOS top sources near saturation held the gain to 54 to 62 dB. An input cascode, 3 um top
+   sources, a resistor-set cascode gate and 120 uA instead of 140 uA in the top sources raise
+   ss_hot from 66.5 to 70.1 dB and cut its settling from 48 to 33 ns.
+
+Floating common-mode node in the loop bench
+   At 125 C junction leakage overwhelmed a 1 Tohm resistor on the CMFB node, so the operating
+   point had both outputs near 1.47 V. The loop bench holds that node with 1 Gohm and the summing
+   nodes with chokes, and its second phase needs a nodeset at ss_cold.
+
+Comparator and ladder
+---------------------
+
+Kick-back offset
+   With 100 fF on the ladder taps the trip point was -25 mV, because the taps jumped about 80 mV
+   at the strobe while the ota side moved 5 to 10 mV. About 1 pF on each tap, close to the ota's
+   output load, brings it within 2.4 mV at every corner.
+
+History in the decisions
+   A NAND latch driven straight from the StrongARM outputs gave decisions that depended on the
+   previous one. Inverters and a NOR latch replaced it.
+
+Offset
+   Input pairs of 4/0.3 um gave about 15 mV of offset sigma over six samples. 8/0.5 um inputs and
+   2/0.3 um latch devices give about 8.3 mV.
+
+Residue error from the release edge
+   In the first whole-circuit runs every multiply phase missed 2V - D Vref by 10 to 50 mV, in
+   the sense of a larger reference for D = +1 and -1, and the error was -0.54 times the
+   differential voltage left on the floating summing nodes when the incoming set closed (the
+   ratio of the summing-node parasitic, about 160 fF a side, to Cf). That voltage was set at the
+   release edge k+1, where the outgoing set opened its s-plate, Cf o-plate and reference switches
+   together. Whichever o-plate switch opened first injected charge that depends on the output or
+   on the reference (vrefp on one side, vrefn on the other), and Cs or Cf carried it onto the
+   summing node before the s-plate switch opened. Retiming the comparator strobe to the falling
+   edge, which was tried first on the suspicion of kick-back, changed nothing. The release now
+   follows the bottom-plate rule: at k+1 only the s-plate switches open, the references and the
+   Cs o-plate switch open at k+2, and Cf stays on the output throughout. RELEASE_FIGURES
+
+Sequencer interface
+-------------------
+
+Wide d_cosim vectors
+   The ngspice shim reads output bits with (1 << i) on an int, so a vector of more than 32 bits
+   returns wrong bits. The wrapper has one input vector and two output vectors (code with valid,
+   and the switch controls), and the build checks the port order that Verilator writes.
+
+Benches
+-------
+
+Print step capped the timestep
+   A .tran print step of 0.1 ns also sets the largest timestep, so the first whole-circuit run
+   made at least 40,000 points for 4 us. The whole-circuit decks use a 10 ns print step and the
+   solver picks its own steps.
