@@ -3,7 +3,7 @@
 .include ../spice/azurite_adc.spice
 
 * 7.8125 MS/s is 16 clk periods a sample; 64 samples hold 2023 input periods
-.param tclk=8n tcycle={16*tclk} tstart=1.024u samples=68
+.param tclk=8n tcycle={16*tclk} tstart=256n samples=68
 .param fin={2023/64/tcycle} amplitude=0.25 cmi=0.9 tedge=100p
 .param high={vdd}
 
@@ -72,7 +72,11 @@ cwire_sumn sumn vss 8f
 cwire_outp outp vss 15f
 cwire_outn outn vss 15f
 
-.tran 0.1n {tstart+samples*tcycle+2*tclk}
+* start from the regulated rail, so the bridge loop is settled for the whole record;
+* start-up from zero is the startup bench's
+.ic v(vboost)=1.85
+
+.tran 0.2n {tstart+samples*tcycle+2*tclk}
 
 .control
 save vdd strobe outp outn

@@ -59,25 +59,22 @@ cvalid valid 0 5f
 .tran 1n 7u uic
 
 .control
-save vdd valid xdut.vboost xdut.vgh xdut.outp xdut.outn xdut.ib_ota xdut.ib_bb
-let runs = 0
-let passed = 0
+save vdd valid xdut.vboost xdut.vgh xdut.outp xdut.outn
+* one figure for each case, and signoff judges every value printed
 foreach start 0 1
   alterparam preset = $start
   reset
   run
   meas tran vboost_end avg v(xdut.vboost) from=6.8u to=7u
   meas tran vgh_end avg v(xdut.vgh) from=6.8u to=7u
-  let outcm = v(xdut.outp)/2 + v(xdut.outn)/2
-  meas tran output_cm avg outcm from=6.8u to=7u
+  meas tran outp_end avg v(xdut.outp) from=6.8u to=7u
+  meas tran outn_end avg v(xdut.outn) from=6.8u to=7u
+  let output_cm = (outp_end + outn_end) / 2
   meas tran third_valid when v(valid)=0.8 rise=3
   echo "preset $start: vboost $&vboost_end vgh $&vgh_end output cm $&output_cm"
-  let good = (abs(vboost_end - 1.85) < 0.0555) & (vgh_end > 0.9) & (vgh_end < vboost_end - 0.05) & (abs(output_cm - 0.9) < 0.05)
-  let passed = passed + good
-  let runs = runs + 1
+  let started = (abs(vboost_end - 1.85) lt 0.0555) and (vgh_end gt 0.9) and (vgh_end lt vboost_end - 0.05) and (abs(output_cm - 0.9) lt 0.05)
+  print started
 end
-let started = (passed = runs) & (runs = 2)
-print started
 .endc
 
 .end

@@ -74,8 +74,10 @@ Simulation cost of the whole circuit
    now clocked by the sequencer's pump pulse, once a phase in the gap after each strobe, where
    no capacitor set is settling, and nothing in the boost switches between pulses. The rest of
    the cost is about 27 solver points in every quiet clk period from the clock edges and 3 ms an
-   iteration for about 780 devices, so eight conversions still take more than the 5 CPU-minutes
-   planned (see signoff/pending).
+   iteration for about 780 devices. Whole-circuit decks run at reltol = 1e-3 and chgtol = 1e-13,
+   which made two conversions 2.6 times faster and moved their codes by at most 5 against
+   reltol = 1e-4. Eight conversions at tt still take 17.5 CPU-minutes against the 5 planned
+   (see signoff/pending).
 
 OTA and mdac
 ------------
@@ -106,6 +108,9 @@ Offset
    Input pairs of 4/0.3 um gave about 15 mV of offset sigma over six samples. 8/0.5 um inputs and
    2/0.3 um latch devices give about 8.3 mV.
 
+Conversion schedule
+-------------------
+
 Residue error from the release edge
    In the first whole-circuit runs every multiply phase missed 2V - D Vref by 10 to 50 mV, in
    the sense of a larger reference for D = +1 and -1, and the error was -0.54 times the
@@ -117,7 +122,16 @@ Residue error from the release edge
    summing node before the s-plate switch opened. Retiming the comparator strobe to the falling
    edge, which was tried first on the suspicion of kick-back, changed nothing. The release now
    follows the bottom-plate rule: at k+1 only the s-plate switches open, the references and the
-   Cs o-plate switch open at k+2, and Cf stays on the output throughout. RELEASE_FIGURES
+   Cs o-plate switch open at k+2, and Cf stays on the output throughout. The
+   residue error fell to about 5 mV, and the endpoint error of the eight DC levels at tt went
+   from 30.3 LSB to 2.0 LSB (dc_levels, schematic).
+
+Falling-edge strobe
+   Moving the comparator strobe half a period after the sampling set opens, to keep kick-back
+   off the sample, made the low comparator decide D = 0 for an output of -310 mV (170 mV of
+   overdrive) in two of the first three phases. The cause was not found, and the strobe stays
+   on the rising edge. The residue error it was meant to cure came from the release edge
+   (above).
 
 Sequencer interface
 -------------------

@@ -26,20 +26,20 @@ Findings
      - blocker
      - vboost = 1.85 V from a cycle-skipping charge pump; bridge_bias regulates vgh from it
        against a replica of r.
-     - R1_RUN
+     - bridge_bias_sweep at each corner (doc/review_runs): vgh 1.43 to 1.72 V, headroom to vboost 129 to 422 mV, R_replica/r 1.000 to 1.012, except 1.039 at ss_cold with 1.0 V input common mode, which misses 2 % and stays open. boost bench: vboost 1.852 to 1.856 V at every corner. function_tt met at tt (dc_levels, 2.0 LSB).
    * - R2
      - MDAC, vcm and bottom-plate switches driven from vdd are near cut-off at ss_cold, so
        residues do not settle.
      - blocker
      - NMOS gates of every switch passing 0.4 to 1.3 V are driven from vboost.
-     - R2_RUN
+     - switches bench: largest mdac switch 287, 341, 411 and 227 ohm at tt, ss_hot, ss_cold and ff_cold (limit 500 ohm). ota_settle runs with the real switches.
    * - R3
      - With the bridge PMOS n-well on vgh, the loop has a stable state near vgh = 0 when the
        inputs are up before vdd.
      - blocker
      - PMOS n-well and off level on vdd; the loop acts on the NMOS gate only, so conductance
        rises monotonically with vgh.
-     - R3_RUN
+     - bridge_bias_sweep: replica conductance rises monotonically with vgh at every corner (monotonic = 1). startup bench, second case, starts with inp, inn and vcm at 0.9 V before the supply ramp.
    * - R4
      - One switch sizing cannot cover ss_cold and ff with only the NMOS gate regulated below
        vdd.
@@ -51,67 +51,67 @@ Findings
      - The replica at vcm misses the bridges at the driver's common mode, 0.1 V away.
      - major
      - The replica sits at the input common mode sensed from inp and inn.
-     - R5_RUN
+     - feedthrough bench at tt with the 0.9 V trim: -66.35 dB at 0.8 V and -66.05 dB at 1.0 V input common mode (schematic).
    * - R6
      - Edge rules contradicted each other, and the ota had no feedback for a whole period at
        every phase change, so settling was measured from an easier state.
      - major
      - Per-edge schedule (strobe, release, make); ota_settle starts from the state the gap
        leaves.
-     - R6_RUN
+     - ota_settle from the state the gap leaves: 23.2, 33.2, 29.2 and 25.5 ns at tt, ss_hot, ss_cold and ff_cold (limit 40 ns). The release edge was refined later (see the design failures): only the s-plates open at k+1.
    * - R7
      - In test_hold a -60 dB residue is about one code, and the tone phase repeats every frame.
      - major
      - test_hold forces D1 to D4 to zero; the trim tone is offset from a multiple of the frame
        rate; valid pulses once per conversion (see S1 for the code weights).
-     - R7_RUN
+     - make logic (Icarus): test_hold holds br, forces D1 to D4 to zero and forms the code from D5 to D14; valid comes once every 250 periods; 0 failures.
    * - R8
      - Noise at ss_hot reaches 400 to 500 uV with the planned capacitors.
      - blocker
      - Cs = 600 fF, C_u = 300 fF, set B samples during the hold transfer.
-     - R8_RUN
+     - noise bench at tt: 284 uV (sampling 118, set A reset 118, hold-transfer ota 188, nine cycles 134 uV). ota_noise at ss_hot: 261 uV for the hold-transfer share against its 230 uV budget.
    * - R9
      - Track bandwidth at ss_hot was 92 MHz, so a 247 MHz tone loses 9 dB.
      - major
      - Track bandwidth at least 150 MHz at ss_hot (about 1.3 kohm a side into 600 fF).
-     - R9_RUN
+     - sampler_ac: -3 dB at 200, 151, 162 and 267 MHz and -4.0, -5.6, -5.2 and -2.7 dB at 246.948 MHz at tt, ss_hot, ss_cold and ff_cold.
    * - R10
      - 0.4 fF from an input net into a summing node alone gives -60 dB in quadrature, which
        trim cannot remove.
      - major
      - Feedthrough budget split into -75 dB resistive and -66 dB capacitive; Cs under a vcm
        shield in the layout.
-     - R10_RUN
+     - feedthrough bench at tt prints the parts of the residue: -66.60 dB in phase and -76.58 dB in quadrature. The layout rule waits for the drawn sampler.
    * - R11
      - The CI run was never totalled and exceeded two hours on two cores.
      - major
      - CPU table in the plan; a whole-circuit run of eight conversions is held to 5
        CPU-minutes.
-     - R11_RUN
+     - Each signoff run logs the CPU time of every bench. Eight conversions take 17.5 CPU-minutes at tt against the 5 planned, which stays open in signoff/pending.
    * - S1
      - Forcing D1 to D4 to zero in test_hold does not amplify the residue in the code, because
        D5 to D10 keep their weights of 32 to 1.
      - major
      - test_hold runs thirteen multiply phases and forms the code from D5 to D14 with the weights
        512 to 1, so one code step is 1/16 LSB at the input.
-     - S1_RUN
+     - make logic: the code in test_hold is checked against D5 to D14 with weights 512 to 1.
    * - S2
      - With Vref = 0.5 V a 1 Vppd input fills the range, so 3 mV of ota offset (12 mV at the
        input) clips the peaks.
      - major
      - vrefp and vrefn are 1.18 V and 0.62 V (Vref = 0.56 V, 1.094 mV a code); the DC levels
        include +-0.5 V.
-     - S2_RUN
+     - dc_levels at tt: codes 58 and 965 at -0.4995 and +0.4995 V, within 3 of the ideal 55 and 968, so neither end clips.
    * - S3
      - The eight levels at odd multiples of Vref/8 leave D4 to D10 at zero, so a converter with
        three decisions passes.
      - major
      - Eight uneven levels in which each of D4 to D10 takes -1, 0 and +1; the endpoint line is
        fitted against the input measured at each sampling instant.
-     - S3_RUN
+     - tests/test_levels.py checks that each of D4 to D10 takes -1, 0 and +1 over the eight levels and that a converter with three decisions fails the endpoint line; dc_levels at tt gives 2.0 LSB.
    * - S4
      - The CMFB had no clocking while idle, so leakage rails its control node and the first code
        after enable is wrong.
      - major
      - cm1 and cm2 run continuously outside reset, in track and with enable low.
-     - S4_RUN
+     - make logic: cm1, cm2 and the boost pump pulse keep running with enable low. A conversion after a disturbed CMFB node is not yet in the startup bench (signoff/pending).
