@@ -67,12 +67,14 @@ foreach start 0 1
   run
   meas tran vboost_end avg v(xdut.vboost) from=6.8u to=7u
   meas tran vgh_end avg v(xdut.vgh) from=6.8u to=7u
+  meas tran vgh_before avg v(xdut.vgh) from=6.4u to=6.6u
   meas tran outp_end avg v(xdut.outp) from=6.8u to=7u
   meas tran outn_end avg v(xdut.outn) from=6.8u to=7u
   let output_cm = (outp_end + outn_end) / 2
   meas tran third_valid when v(valid)=0.8 rise=3
-  echo "preset $start: vboost $&vboost_end vgh $&vgh_end output cm $&output_cm"
-  let started = (abs(vboost_end - 1.85) lt 0.0555) and (vgh_end gt 0.9) and (vgh_end lt vboost_end - 0.05) and (abs(output_cm - 0.9) lt 0.05)
+  echo "preset $start: vboost $&vboost_end vgh $&vgh_before then $&vgh_end output cm $&output_cm"
+  * vgh must have settled, not only have risen
+  let started = (abs(vboost_end - 1.85) lt 0.0555) and (vgh_end gt 0.9) and (vgh_end lt vboost_end - 0.05) and (abs(vgh_end - vgh_before) lt 0.005) and (abs(output_cm - 0.9) lt 0.05)
   print started
 end
 .endc

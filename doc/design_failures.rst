@@ -148,3 +148,19 @@ Print step capped the timestep
    A .tran print step of 0.1 ns also sets the largest timestep, so the first whole-circuit run
    made at least 40,000 points for 4 us. The whole-circuit decks use a 10 ns print step and the
    solver picks its own steps.
+
+Start-up check too loose
+   The first startup bench passed when vgh was above 0.9 V and below vboost, which it was at
+   every corner 7 us after the ramp, while vgh was still rising (1.42 V at tt against a
+   regulated 1.54 V, 0.99 V at ss_cold). The bench now also requires vgh to move less than
+   5 mV over the last 0.4 us, and the row is open (see signoff/pending).
+
+Comparisons in control lines
+   In an ngspice .control block, < and > are taken as redirections, so a let with them fails
+   with an invalid right-hand side and leaves no vector. The benches use lt, gt and and.
+
+sfdr record taken during start-up
+   The first sfdr bench started from an operating point in which the pumped rail was wrong, so
+   the bridge loop was still settling through the whole record and its residue mixed into the
+   held samples (5 to 29 dB). The bench now starts from the regulated rail, and ss_hot gives
+   64.8 dB.
