@@ -43,7 +43,7 @@ real-number model does not exist yet, so the model rows are open.
 | dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 1.79 to 2.93 | | | | met |
 | feedthrough_27c: 200 MHz hold feedthrough at 27 C after trim | -60 dB | -66.2 | -67.9 | -67.9 | -62.9 | met |
 | feedthrough: the same at 1.62/1.98 V and -40/125 C | -54 dB | -56.9 | -59.5 | -59.5 | -56.6 | met |
-| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | SFDR_TT | 64.8 | SFDR_SC | SFDR_FF | SFDR_STATUS |
+| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 54.9 | 64.8 | 51.2 | 67.9 | met |
 | ota_settling: multiply phase, from the gap's end state | 40 ns | 22.9 | 34.5 | 29.3 | 25.7 | met |
 | ota_gain: open-loop DC gain | 70 dB | 72.6 | 70.1 | 73.5 | 72.4 | met |
 | ota_phase_margin, ota_cm_phase_margin | 60 deg | 70.5, 86.1 | 71.4, 86.2 | 74.1, 82.3 | 70.4, 86.1 | met |
