@@ -34,8 +34,8 @@ loads, and the sequencer's RTL through d_cosim) in the run `signoff run signoff/
 made on 2026-12-20 with the design as committed. The sfdr figures come from
 `signoff sim signoff/azurite.toml sfdr` at each corner, and the startup figure from
 `signoff sim signoff/azurite.toml startup --corner tt`, after those two benches were corrected on
-the same day. Nothing is drawn or extracted yet, and the
-real-number model does not exist yet, so the model rows are open.
+the same day. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so
+the model rows are open.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
