@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, with the
 requirements and the plan as their only inputs. They worked concrete cases by hand and reported
 faults that they could show. A second reading of the plan added four cases (S1 to S4). Each fault
-below is fixed in the design, and the run that covers it is named with the figure it gave.
+below has its fix in the design, and the run that covers it is named with the figure it gave. A
+figure that still misses its budget is listed in signoff/pending.
 Figures come from the schematic (transistors, junction areas and estimated wire loads) unless
 the row says otherwise.
 
