@@ -88,7 +88,7 @@ Findings
      - major
      - CPU table in the plan; a whole-circuit run of eight conversions is held to 5
        CPU-minutes.
-     - The whole signoff run took 354 CPU-minutes, 63.5 minutes on 8 cores, against the 135 CPU-minutes planned. By bench, one run takes about 17 CPU-minutes for dc_levels (eight conversions, against the 5 planned), 20 to 30 for sfdr, 12 for startup, 5 for power and 4.5 for feedthrough. The overrun stays open in signoff/pending.
+     - The whole signoff run took 354 CPU-minutes, 41 to 64 minutes on 8 cores, against the 135 CPU-minutes planned. By bench, one run takes about 17 CPU-minutes for dc_levels (eight conversions, against the 5 planned), 20 to 30 for sfdr, 12 for startup, 5 for power and 4.5 for feedthrough. The overrun stays open in signoff/pending.
    * - S1
      - Forcing D1 to D4 to zero in test_hold does not amplify the residue in the code, because
        D5 to D10 keep their weights of 32 to 1.
