@@ -2,9 +2,9 @@
 
 .include ../spice/azurite_adc.spice
 
-* Whole-circuit runs take reltol = 1e-3 and chgtol = 1e-13 to stay within their CPU budget.
-* Two conversions gave codes within 5 of those at reltol = 1e-4 (79 and 957 against 79 and 952).
-.options reltol=1e-3 chgtol=1e-13
+* Whole-circuit runs keep the configuration's reltol = 1e-4, because at 1e-3 each Newton step may
+* leave 0.9 mV on the residue.
+.options klu chgtol=1e-13
 
 * levels, differential volts; uneven so that D4 to D10 each take -1, 0 and +1 across the set
 .param l1=-0.5 l2=-0.4144 l3=-0.2407 l4=-0.0384 l5=0.0464 l6=0.2541 l7=0.3779 l8=0.5
@@ -12,9 +12,8 @@
 
 .include board.spice
 
-* 125 MHz clock through its line impedance
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
-rclock clock_source clk 50
+.param clock_start=0
+.include clock.spice
 
 * driver, 50 ohm a side; the level moves 1 us after each sampling instant (1.216 us + 2 us k)
 vdriver_p drive_p 0 pwl(0 {cmi+l1/2}
@@ -65,7 +64,7 @@ cvalid valid 0 5f
 * start from the regulated rail; start-up from zero is the startup bench's
 .ic v(xdut.vboost)=1.85
 
-.tran 10n {tstop}
+.tran 10n {tstop} 0 3n
 
 .control
 save vdd inp inn vrefp vrefn valid xdut.bs code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

@@ -143,6 +143,7 @@ def deck(rigs, vdd, temp, with_boost, data):
         "Vbt bt_src 0 0",
         "Rbt bt_src bt 100",
         "Btemp temp_c 0 v=temper",
+        ".options klu",
     ]
     biases = []
     for index, (code, cm, bias) in enumerate(rigs):

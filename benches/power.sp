@@ -2,17 +2,16 @@
 
 .include ../spice/azurite_adc.spice
 
-* Whole-circuit runs take reltol = 1e-3 and chgtol = 1e-13 to stay within their CPU budget.
-* Two conversions gave codes within 5 of those at reltol = 1e-4 (79 and 957 against 79 and 952).
-.options reltol=1e-3 chgtol=1e-13
+* Whole-circuit runs keep the configuration's reltol = 1e-4, because at 1e-3 each Newton step may
+* leave 0.9 mV on the residue.
+.options klu chgtol=1e-13
 
 .param cmi=0.9 level=0.2 tframe=2u tsettle=2.02u
 
 .include board.spice
 
-* 125 MHz clock through its line impedance
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
-rclock clock_source clk 50
+.param clock_start=0
+.include clock.spice
 
 * driver at a DC level, 50 ohm a side
 vdriver_p drive_p 0 {cmi+level/2}
@@ -44,7 +43,7 @@ ccode8 code8 0 5f
 ccode9 code9 0 5f
 cvalid valid 0 5f
 
-.tran 1n {tsettle+tframe}
+.tran 10n {tsettle+tframe} 0 3n
 .save i(vsupply)
 
 * the bench's own bias current is drawn from vdd too, so it is counted

@@ -76,6 +76,7 @@ cwire_outn outn vss 15f
 * start-up from zero is the startup bench's
 .ic v(vboost)=1.85
 
+.options klu
 .tran 0.2n {tstart+samples*tcycle+2*tclk}
 
 .control

@@ -2,9 +2,9 @@
 
 .include ../spice/azurite_adc.spice
 
-* Whole-circuit runs take reltol = 1e-3 and chgtol = 1e-13 to stay within their CPU budget.
-* Two conversions gave codes within 5 of those at reltol = 1e-4 (79 and 957 against 79 and 952).
-.options reltol=1e-3 chgtol=1e-13
+* Whole-circuit runs keep the configuration's reltol = 1e-4, because at 1e-3 each Newton step may
+* leave 0.9 mV on the residue.
+.options klu chgtol=1e-13
 
 * preset = 1 holds inp, inn and vcm at 0.9 V before the supply ramps
 .param preset=0 tramp=1u cmi=0.9
@@ -24,8 +24,8 @@ ccm vcm 0 100n
 ibias_source vdd ibias pwl(0 0 {tramp} 10u)
 
 * clock starts with the supply
-vclock clock_source 0 pulse(0 {vdd} {tramp} 100p 100p 3.9n 8n)
-rclock clock_source clk 50
+.param clock_start={tramp}
+.include clock.spice
 
 vdriver_p drive_p 0 pwl(0 {preset*cmi} {tramp} {cmi})
 vdriver_n drive_n 0 pwl(0 {preset*cmi} {tramp} {cmi})
@@ -56,7 +56,7 @@ ccode8 code8 0 5f
 ccode9 code9 0 5f
 cvalid valid 0 5f
 
-.tran 1n 7u uic
+.tran 10n 7u 0 3n uic
 
 .control
 save vdd valid xdut.vboost xdut.vgh xdut.outp xdut.outn

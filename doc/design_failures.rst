@@ -17,7 +17,7 @@ Broken nfet_01v8_lvt bins
 Wider switch units do not track the replica
    Units of 8 and 10 um (the next working bin) conduct 1.30, 1.60 and 1.12 times the 1 um
    replica per um at 27, -40 and 125 C, where 2 um units track it at 1.00. The bridge switches
-   stay in 2 um units, so the sampler keeps 297 devices.
+   stay in 2 um units, and each arm's or trim segment's units are one instance with m and mult.
 
 Sampler and bridge_bias
 -----------------------
@@ -72,12 +72,28 @@ Simulation cost of the whole circuit
    The first boost clocked two StrongARM comparators and its pump logic at every clk edge, and
    took about 90 % of a whole-circuit run: 300 ns of the whole circuit took 255 s. The pump is
    now clocked by the sequencer's pump pulse, once a phase in the gap after each strobe, where
-   no capacitor set is settling, and nothing in the boost switches between pulses. The rest of
-   the cost is about 27 solver points in every quiet clk period from the clock edges and 3 ms an
-   iteration for about 780 devices. Whole-circuit decks run at reltol = 1e-3 and chgtol = 1e-13,
-   which made two conversions 2.6 times faster and moved their codes by at most 5 against
-   reltol = 1e-4. Eight conversions at tt still take 17.5 CPU-minutes against the 5 planned
-   (see signoff/pending).
+   no capacitor set is settling, and nothing in the boost switches between pulses.
+
+   Eight conversions at tt then still took 17.5 CPU-minutes at reltol = 1e-3. Counting time
+   points and Newton iterations over two conversions found three more causes. The pulse clock
+   set four breakpoints a period, and after each ngspice restarts at a tenth of its last step, so
+   a quiet 8 ns period took 26 time points, about 80 % of all points. With any XSPICE code model
+   in the circuit ngspice lowers trtol from 7 to 1 for the whole circuit. The sampler's 180 bridge
+   and trim switch units were separate instances. The bench clock (benches/clock.spice) is now a
+   smooth source with a marker that puts one time point 30 ps after each rising crossing, and the
+   decks take a 3 ns maximum step, so a quiet period takes 6 points. The configuration sets
+   xtrtol = 7, the sampler's parallel units are single instances with m and mult (147 devices
+   instead of 307, the same netlist otherwise), and the whole-circuit decks use KLU.
+
+   The longer steps showed that the old tolerances were too loose. Against reltol = 1e-5, the
+   eight codes moved by up to 23 at reltol = 1e-3, and at reltol = 1e-4 with chgtol = 1e-12 one
+   hold transfer was 27 mV off and its code 23 low. The whole-circuit decks now run at
+   reltol = 1e-4 and chgtol = 1e-13, where the eight codes at tt are within 1 of those at
+   reltol = 1e-5 (endpoint error 2.54 against 2.93 LSB). Eight conversions at tt take
+   12.6 CPU-minutes, still over the 5 planned: about 3,600 accepted time points a frame at about
+   five Newton iterations each remain, at 3 to 4 ms an iteration for 579 transistors. Device
+   bypass cut the iterations by 3 % and gave wrong codes at looser tolerances, and Gear
+   integration took 15 % more iterations. The row stays open in signoff/pending.
 
 OTA and mdac
 ------------
