@@ -88,7 +88,7 @@ Findings
      - major
      - CPU table in the plan; a whole-circuit run of eight conversions is held to 5
        CPU-minutes.
-     - The whole signoff run took 354 CPU-minutes, 41 to 64 minutes on 8 cores, against the 135 CPU-minutes planned. By bench, one run takes about 17 CPU-minutes for dc_levels (eight conversions, against the 5 planned), 20 to 30 for sfdr, 12 for startup, 5 for power and 4.5 for feedthrough. The overrun stays open in signoff/pending.
+     - The .ci/run of 2026-12-21 in a fresh clone took 295 CPU-minutes and 42.5 minutes on 8 cores, against the 135 CPU-minutes planned (354 before the bench clock and solver settings of the design failure 'Simulation cost of the whole circuit'). By bench, from each run folder's file times: dc_levels 129 over nine runs of 13.3 to 18.9 (eight conversions, against the 5 planned), sfdr 86 over four runs of 20.6 to 22.7, startup 39 over four runs of two start-ups each, power 17 over four, feedthrough 14 over twenty, and the ota, bridge_bias and noise benches 6. The overrun stays open in signoff/pending.
    * - S1
      - Forcing D1 to D4 to zero in test_hold does not amplify the residue in the code, because
        D5 to D10 keep their weights of 32 to 1.

@@ -31,26 +31,23 @@ decisions at ±Vref/4 follow, and the sequencer adds the redundant decisions int
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
 loads, and the sequencer's RTL through d_cosim) in the run `signoff run signoff/azurite.toml`
-made on 2026-12-20 with the design as committed. The sfdr figures come from
-`signoff sim signoff/azurite.toml sfdr` at each corner, and the startup figure from
-`signoff sim signoff/azurite.toml startup --corner tt`, after those two benches were corrected on
-the same day. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so
-the model rows are open.
+that `.ci/run` made in a fresh clone on 2026-12-21 with the design as committed. Nothing is drawn
+or extracted yet, and the real-number model does not exist yet, so the model rows are open.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function: endpoint error of eight DC levels | 3 LSB | 2.03 | 2.53 | 2.44 | 2.62 | met |
-| dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 1.79 to 2.93 | | | | met |
+| function_tt, function: endpoint error of eight DC levels | 3 LSB | 2.54 | 1.66 | 1.73 | 2.55 | met |
+| dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 1.93 to 2.82 | | | | met |
 | feedthrough_27c: 200 MHz hold feedthrough at 27 C after trim | -60 dB | -66.2 | -67.9 | -67.9 | -62.9 | met |
 | feedthrough: the same at 1.62/1.98 V and -40/125 C | -54 dB | -56.9 | -59.5 | -59.5 | -56.6 | met |
-| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 54.9 | 64.8 | 51.2 | 67.9 | met |
+| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 54.9 | 64.8 | 51.3 | 67.8 | met |
 | ota_settling: multiply phase, from the gap's end state | 40 ns | 22.9 | 34.5 | 29.3 | 25.7 | met |
 | ota_gain: open-loop DC gain | 70 dB | 72.6 | 70.1 | 73.5 | 72.4 | met |
 | ota_phase_margin, ota_cm_phase_margin | 60 deg | 70.5, 86.1 | 71.4, 86.2 | 74.1, 82.3 | 70.4, 86.1 | met |
 | bridge_bias_phase_margin | 60 deg | 82.5 | 84.1 | 78.9 | 82.2 | met |
-| startup: rails, bias, CMFB and vgh settled 7 us after the ramp | 1 | 0 (vgh still rising) | | | | open |
+| startup: rails, bias, CMFB and vgh settled 7 us after the ramp | 1 | 0 | 0 | 0 | 1 | open (vgh still rising) |
 | noise: input-referred, estimate from .noise plus kT/C | 400 uV | 284 | 253 | 247 | 239 | met |
-| power: frame average at 1.8 V and 27 C | 2 mW | 0.86 | 0.68 | 0.68 | 0.85 | met |
+| power: frame average at 1.8 V and 27 C | 2 mW | 0.86 | 0.69 | 0.69 | 0.85 | met |
 | logic_reset: unknown sequencer outputs after reset (Icarus) | 0 | 0 | | | | met |
 | model_match, sndr, ft_untrimmed, ft_trimmed (model) | | | | | | model not built |
 | logic_bench, flow_violations, setup_slack, hold_slack | | | | | | not built |
@@ -99,6 +96,11 @@ make test       # measurement tests, sequencer testbench, then signoff run on ea
 error. `make test` installs the Python packages it uses. `.ci/run` installs what the machine
 lacks and calls `make test`. `make review` runs the benches of the design review at every corner
 and writes their figures to `doc/review_runs/`.
+
+`make convert` takes about 13 CPU-minutes. The `.ci/run` of 2026-12-21 took 42.5 minutes on
+8 cores and 295 CPU-minutes in all, of which the nine whole-circuit runs of eight conversions
+took 129, so a 2-core machine would need about 2.5 hours. Both figures are over their budgets
+and stand in `signoff/pending`.
 
 ## Layout of the repository
 
