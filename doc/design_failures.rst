@@ -175,6 +175,12 @@ Comparisons in control lines
    In an ngspice .control block, < and > are taken as redirections, so a let with them fails
    with an invalid right-hand side and leaves no vector. The benches use lt, gt and and.
 
+sfdr depends on the charge tolerance
+   Run at chgtol = 1e-13 to save a quarter of its time, the sfdr bench at tt gave 56.1 dB with
+   HD2 at -61.7 dB, against 54.9 dB with HD2 at -84.4 dB at the default 1e-14 (schematic, same
+   record). The spurs near -60 dB are partly numerical, so the sfdr deck keeps the default and
+   takes only KLU, which changes no figure (54.9 dB at tt in the .ci/run of 2026-12-21).
+
 sfdr record taken during start-up
    The first sfdr bench started from an operating point in which the pumped rail was wrong, so
    the bridge loop was still settling through the whole record and its residue mixed into the
