@@ -99,8 +99,9 @@ and writes their figures to `doc/review_runs/`.
 
 `make convert` takes about 13 CPU-minutes. The `.ci/run` of 2026-12-21 took 42.5 minutes on
 8 cores and 295 CPU-minutes in all, of which the nine whole-circuit runs of eight conversions
-took 129, so a 2-core machine would need about 2.5 hours. Both figures are over their budgets
-and stand in `signoff/pending`.
+took 129, so a 2-core machine would need about 2.5 hours. A repeat on the same design gave the
+same figures in 45.3 minutes and 318 CPU-minutes. Both budgets are missed and stand in
+`signoff/pending`.
 
 ## Layout of the repository
 
