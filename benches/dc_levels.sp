@@ -67,12 +67,19 @@ cvalid valid 0 5f
 .tran 10n {tstop} 0 3n
 
 .control
-save vdd inp inn vrefp vrefn valid xdut.bs code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+save vdd inp inn vrefp vrefn valid xdut.bs xdut.ck xdut.outp xdut.outn xdut.dhi xdut.dlo
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 run
 let bs = v(xdut.bs)
+let ck = v(xdut.ck)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let dhi = v(xdut.dhi)
+let dlo = v(xdut.dlo)
 set wr_singlescale
 set wr_vecnames
-wrdata dc_levels.data vdd bs valid inp inn vrefp vrefn code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+wrdata dc_levels.data vdd bs valid inp inn vrefp vrefn ck outp outn dhi dlo
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 .endc
 
 .end

@@ -30,7 +30,7 @@ vbb ib_bb vdd 0
 vbo ib_bo vdd 0
 xota vdd 0 sump sumn outp outn vcm cm1 cm2 ib_ota ota
 xmdac vdd 0 vboost sump sumn outp outn vcm vrefp vrefn
-+ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz mdac
++ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz 0 mdac
 xladder vrefp vrefn thh thl 0 ladder
 xhi vdd 0 outp outn thh thl ck qhi comparator
 xlo vdd 0 outp outn thl thh ck qlo comparator

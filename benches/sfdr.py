@@ -1,7 +1,9 @@
 """Spurious-free dynamic range of the held samples that sfdr.sp writes (sfdr.data).
 
 Each sample is the differential ota output at a rising edge of strobe. The last SAMPLES of them
-hold CYCLES input periods exactly, so the record is coherent and needs no window.
+hold CYCLES input periods exactly, so the record is coherent and needs no window. The same is
+measured on the voltage held across the sampling capacitors, read HELD_DELAY after each falling
+edge of bs, before the transfer switches close; its figures carry the prefix held_.
 """
 
 import argparse
@@ -13,6 +15,7 @@ import waveform
 
 SAMPLES = 64
 CYCLES = 2023
+HELD_DELAY = 20e-9
 
 
 def folded_bin(harmonic, cycles, samples):
@@ -54,6 +57,15 @@ def held_samples(columns, count):
     return numpy.array([waveform.at(time, columns["outp"], edge) - waveform.at(time, columns["outn"], edge) for edge in edges[-count:]])
 
 
+def capacitor_samples(columns, count):
+    time, logic = columns["time"], float(numpy.median(columns["vdd"])) / 2
+    edges = waveform.crossings(time, columns["bs"], logic, rising=False) + HELD_DELAY
+    edges = edges[edges <= time[-1]]
+    if len(edges) < count:
+        raise waveform.WaveformError(f"{len(edges)} sampling instants found, {count} are needed")
+    return numpy.array([waveform.at(time, columns["heldp"], edge) - waveform.at(time, columns["heldn"], edge) for edge in edges[-count:]])
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("file", nargs="?")
@@ -61,8 +73,11 @@ def main(argv):
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args(argv[1:])
     try:
-        columns = waveform.read(waveform.run_file("sfdr.data", [argv[0], *[args.file] * bool(args.file)]), ["vdd", "strobe", "outp", "outn"])
+        names = ["vdd", "strobe", "bs", "outp", "outn", "heldp", "heldn"]
+        columns = waveform.read(waveform.run_file("sfdr.data", [argv[0], *[args.file] * bool(args.file)]), names)
         figures = measure(held_samples(columns, args.samples), args.cycles)
+        held = measure(capacitor_samples(columns, args.samples), args.cycles)
+        figures.update({f"held_{name}": held[name] for name in ("sfdr_db", "hd2_db", "hd3_db", "tone_mv")})
     except waveform.WaveformError as error:
         waveform.fail(str(error))
     for name, value in figures.items():

@@ -24,47 +24,56 @@ xbridge_bias vdd vss vboost vgh inp inn ib_bb bridge_bias
 xsampler vdd vss vboost vgh inp inn vcm sump sumn bs bt br 0 0 0 0 sampler
 xota vdd vss sump sumn outp outn vcm cm1 cm2 ib_ota ota
 xmdac vdd vss vboost sump sumn outp outn vcm vrefp vrefn
-+ a_sv a_sa a_fo a_co 0 0 a_rz a_fz b_sv b_sa b_fo b_co 0 0 0 0 mdac
++ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz eq mdac
 xladder vrefp vrefn thh thl vss ladder
-xhigh vdd vss outp outn thh thl strobe dhi comparator
-xlow vdd vss outp outn thl thh strobe dlo comparator
+xhigh vdd vss outp outn thh thl ck dhi comparator
+xlow vdd vss outp outn thl thh ck dlo comparator
 
-* phases of one 16-period cycle, n = 0 at the sampling instant:
-* bs low 0..12, a reset outside 1..12, a in feedback 2..11, b_sv 2..10, b_sa 12..17,
-* b o-plates 2..11 and 12..17, bt 3..11, br 4..12, strobe 10..11, cm1 3..10, cm2 11..18,
-* pump 3..4 and 11..12
+* Phases of one 16-period cycle, period 0 starting at the sampling instant. Periods 0 to 11
+* follow the sequencer's conversion frame and periods 12 to 15 its track periods before the
+* sampling instant, so each source starts in its track level; tests/test_sfdr_schedule.py holds
+* them to the RTL.
 vbs bs_drive 0 pulse({high} 0 {tstart} {tedge} {tedge} {12*tclk-tedge} {tcycle})
-va_reset a_reset_drive 0 pulse({high} 0 {tstart+1*tclk} {tedge} {tedge} {11*tclk-tedge} {tcycle})
-va_feedback a_feedback_drive 0 pulse(0 {high} {tstart+2*tclk} {tedge} {tedge} {9*tclk-tedge} {tcycle})
-vb_sa b_sa_drive 0 pulse(0 {high} {tstart+12*tclk} {tedge} {tedge} {5*tclk-tedge} {tcycle})
-vb_sv b_sv_drive 0 pulse(0 {high} {tstart+2*tclk} {tedge} {tedge} {8*tclk-tedge} {tcycle})
-vb_plates b_plates_drive 0 pwl(0 0 {tclk} 0 {tclk+tedge} {high} {10*tclk} {high} {10*tclk+tedge} 0
-+ {11*tclk} 0 {11*tclk+tedge} {high} {16*tclk-tedge} {high} {16*tclk} 0) r=0 td={tstart+tclk}
 vbt bt_drive 0 pulse(0 {high} {tstart+3*tclk} {tedge} {tedge} {8*tclk-tedge} {tcycle})
 vbr br_drive 0 pulse(0 {high} {tstart+4*tclk} {tedge} {tedge} {8*tclk-tedge} {tcycle})
-vstrobe strobe_drive 0 pulse(0 {high} {tstart+10*tclk} {tedge} {tedge} {tclk-tedge} {tcycle})
-vcm1 cm1_drive 0 pulse(0 {high} {tstart+3*tclk} {tedge} {tedge} {7*tclk-tedge} {tcycle/2})
-vcm2 cm2_drive 0 pulse(0 {high} {tstart+11*tclk} {tedge} {tedge} {7*tclk-tedge} {tcycle/2})
+va_reset a_reset_drive 0 pulse({high} 0 {tstart+tclk} {tedge} {tedge} {11*tclk-tedge} {tcycle})
+va_sa a_sa_drive 0 pulse(0 {high} {tstart+2*tclk} {tedge} {tedge} {9*tclk-tedge} {tcycle})
+va_plates a_plates_drive 0 pulse(0 {high} {tstart+2*tclk} {tedge} {tedge} {10*tclk-tedge} {tcycle})
+vb_sv b_sv_drive 0 pulse(0 {high} {tstart+2*tclk} {tedge} {tedge} {8*tclk-tedge} {tcycle})
+vb_sa b_sa_drive 0 pulse({high} 0 {tstart+tclk} {tedge} {tedge} {11*tclk-tedge} {tcycle})
+vb_co b_co_drive 0 pulse({high} 0 {tstart+11*tclk} {tedge} {tedge} {tclk-tedge} {tcycle})
+vck ck_drive 0 pulse(0 {high} {tstart+10*tclk} {tedge} {tedge} {tclk-tedge} {tcycle})
+vcm1 cm1_drive 0 pulse(0 {high} {tstart+4*tclk} {tedge} {tedge} {7*tclk-tedge} {tcycle})
+vcm2 cm2_drive 0 pulse({high} 0 {tstart+3*tclk} {tedge} {tedge} {9*tclk-tedge} {tcycle})
 vpump pump_drive 0 pulse(0 {high} {tstart+3*tclk} {tedge} {tedge} {tclk-tedge} {tcycle/2})
+veq eq_drive 0 pulse(0 {high} {tstart+11*tclk} {tedge} {tedge} {tclk/2-tedge} {tcycle})
+vhigh high_drive 0 {high}
 
 * each control through the output resistance of a logic driver
 rbs bs_drive bs 1k
-ra_sv a_reset_drive a_sv 1k
-ra_rz a_reset_drive a_rz 1k
-ra_fz a_reset_drive a_fz 1k
-ra_sa a_feedback_drive a_sa 1k
-ra_fo a_feedback_drive a_fo 1k
-ra_co a_feedback_drive a_co 1k
-rb_sa b_sa_drive b_sa 1k
-rb_fo b_plates_drive b_fo 1k
-rb_co b_plates_drive b_co 1k
-rb_sv b_sv_drive b_sv 1k
 rbt bt_drive bt 1k
 rbr br_drive br 1k
-rstrobe strobe_drive strobe 1k
+ra_sv a_reset_drive a_sv 1k
+ra_sa a_sa_drive a_sa 1k
+ra_fo a_plates_drive a_fo 1k
+ra_co a_plates_drive a_co 1k
+ra_rp a_rp 0 1k
+ra_rn a_rn 0 1k
+ra_rz a_reset_drive a_rz 1k
+ra_fz a_reset_drive a_fz 1k
+rb_sv b_sv_drive b_sv 1k
+rb_sa b_sa_drive b_sa 1k
+rb_fo high_drive b_fo 1k
+rb_co b_co_drive b_co 1k
+rb_rp b_rp 0 1k
+rb_rn b_rn 0 1k
+rb_rz b_rz 0 1k
+rb_fz b_fz 0 1k
+rck ck_drive ck 1k
 rcm1 cm1_drive cm1 1k
 rcm2 cm2_drive cm2 1k
 rpump pump_drive pump 1k
+req eq_drive eq 1k
 
 * routing between blocks, estimated
 cwire_sump sump vss 8f
@@ -80,11 +89,14 @@ cwire_outn outn vss 15f
 .tran 0.2n {tstart+samples*tcycle+2*tclk}
 
 .control
-save vdd strobe outp outn
+save vdd ck bs outp outn xsampler.b2p xsampler.b2n xsampler.botp xsampler.botn
 run
+let strobe = v(ck)
+let heldp = v(xsampler.b2p) - v(xsampler.botp)
+let heldn = v(xsampler.b2n) - v(xsampler.botn)
 set wr_singlescale
 set wr_vecnames
-wrdata sfdr.data vdd strobe outp outn
+wrdata sfdr.data vdd strobe bs outp outn heldp heldn
 .endc
 
 .end

@@ -24,24 +24,36 @@ def record(spurs=(), amplitude=0.45, count=SAMPLES):
     return values
 
 
-def write_run(path, values, warmup=4, strobe_polarity=1):
-    """A wrdata file in which the output holds each sample from 20 ns before its strobe to 4 ns after it."""
+def write_run(path, values, warmup=4, strobe_polarity=1, held=None):
+    """A wrdata file in which the output holds each sample from 20 ns before its strobe to 4 ns after it.
+
+    bs falls 80 ns before each strobe, and the capacitors hold held (else values) for 24 ns after that.
+    """
     step = 1e-9
+    held = values if held is None else held
     values = numpy.concatenate([numpy.full(warmup, 0.2), values])
+    held = numpy.concatenate([numpy.full(warmup, -0.2), held])
     time = numpy.arange(0, PERIOD * (len(values) + 1), step)
     strobe = numpy.zeros_like(time)
+    bs = numpy.full_like(time, 1.8)
     outp = numpy.full_like(time, 0.9)
     outn = numpy.full_like(time, 0.9)
+    heldp = numpy.full_like(time, 0.35)
+    heldn = numpy.full_like(time, -0.35)
     for index, value in enumerate(values):
         edge = (index + 0.5) * PERIOD
         strobe[(time >= edge) & (time < edge + 8e-9)] = 1.8
-        held = (time >= edge - 20e-9) & (time < edge + 4e-9)
-        outp[held], outn[held] = 0.9 + value / 2, 0.9 - value / 2
+        held_now = (time >= edge - 20e-9) & (time < edge + 4e-9)
+        outp[held_now], outn[held_now] = 0.9 + value / 2, 0.9 - value / 2
         outp[(time >= edge + 4e-9) & (time < edge + 108e-9)] = 1.2
+        sampling = edge - 80e-9
+        bs[(time >= sampling) & (time < sampling + 96e-9)] = 0
+        charged = (time >= sampling) & (time < sampling + 24e-9)
+        heldp[charged], heldn[charged] = held[index] / 2, -held[index] / 2
     if strobe_polarity < 0:
         strobe = 1.8 - strobe
-    rows = numpy.column_stack([time, numpy.full_like(time, 1.8), strobe, outp, outn])
-    path.write_text("time vdd strobe outp outn\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    rows = numpy.column_stack([time, numpy.full_like(time, 1.8), strobe, bs, outp, outn, heldp, heldn])
+    path.write_text("time vdd strobe bs outp outn heldp heldn\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     return path
 
 
@@ -79,6 +91,17 @@ def test_whole_file_from_the_strobe_edges(tmp_path):
     done = run(write_run(tmp_path / "sfdr.data", record([(2, 57)])))
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["sfdr_db"] == pytest.approx(57, abs=0.1)
+
+
+def test_capacitor_record_from_the_falling_bs_edges(tmp_path):
+    output, held = record([(2, 57)]), record([(3, 63)], amplitude=0.5)
+    done = run(write_run(tmp_path / "sfdr.data", output, held=held))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["sfdr_db"] == pytest.approx(57, abs=0.1)
+    assert found["held_sfdr_db"] == pytest.approx(63, abs=0.1)
+    assert found["held_hd3_db"] == pytest.approx(-63, abs=0.1)
+    assert found["held_tone_mv"] == pytest.approx(500, rel=1e-3)
 
 
 def test_falling_strobe_edges_read_the_wrong_values(tmp_path):
