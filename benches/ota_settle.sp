@@ -1,108 +1,89 @@
-ota settling in a multiply phase
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlists/bias.spice
-.include ../build/netlists/ota.spice
-.include ../build/netlists/mdac.spice
-.include ../build/netlists/comparator.spice
-.include ../build/netlists/ladder.spice
+* ota_settle: ota settling in the multiply phases of one conversion of the whole circuit
 
-vdd vdd 0 {vdd}
+.include ../spice/azurite_adc.spice
 
-* references, common mode and bias from the board
-vrefp_source refp_board 0 1.18
-rrefp refp_board vrefp 10
-crefp vrefp 0 100n
-vrefn_source refn_board 0 0.62
-rrefn refn_board vrefn 10
-crefn vrefn 0 100n
-vcm_source cm_board 0 0.9
-rcm cm_board vcm 10
-ccm vcm 0 100n
-iibias vdd ibias 10u
+.options klu chgtol=1e-13
 
-* pumped rail with its reservoir
-vboost_source boost_pump 0 1.85
-rboost boost_pump vboost 20
-cboost vboost 0 100p
+* -0.55 V differential holds the first four residues between -0.28 and -0.54 V, full-scale steps
+* from the state that each gap leaves
+.param level=-0.55 cmi=0.9
 
-xbias vdd 0 ibias ib_ota ib_bb ib_bo bias
-vbb ib_bb vdd 0
-vbo ib_bo vdd 0
-xota vdd 0 sump sumn outp outn vcm cm1 cm2 ib_ota ota
-xmdac vdd 0 vboost sump sumn outp outn vcm vrefp vrefn
-+ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz mdac
-xladder vrefp vrefn thh thl 0 ladder
-xhi vdd 0 outp outn thh thl ck qhi comparator
-xlo vdd 0 outp outn thl thh ck qlo comparator
+.include board.spice
 
-* wire estimates: output run to the comparators, open sampler switch on the summing nodes
-cwop outp 0 20f
-cwon outn 0 20f
-cwsp sump 0 15f
-cwsn sumn 0 15f
+.param clock_start=0
+.include clock.spice
 
-* these paths fix the operating point of the nodes that float at dc, at the state that reset and
-* the CMFB refresh reach. The summing nodes hang on 1 GH chokes, which keep their dc current
-* through the run. The CMFB node needs a resistor, because a choke there stops the transient at
-* its first step at ss_hot, and 1 Gohm outweighs the junction leakage at 125 C where 1 Tohm does
-* not. It disturbs the common mode only.
-bservo servo 0 v = v(xota.vbn) + 10 * ((v(outp) + v(outn)) / 2 - v(vcm))
-rservo servo xota.cmc 1e9
-ldcp outp sump 1g
-ldcn outn sumn 1g
+vdriver_p drive_p 0 {cmi+level/2}
+vdriver_n drive_n 0 {cmi-level/2}
+rdriver_p drive_p inp 50
+rdriver_n drive_n inn 50
 
-* sequencer edges through 1 kohm, n counted in 8 ns periods from 16 ns. Set A holds a zero
-* residue from n = 2. At the strobe k = 10 set B stops sampling, at k+1 everything is released,
-* and at k+2 set B closes with D = -1, so the output steps from zero to +Vref, the largest output
-* that the comparator tolerance allows. The CMFB refresh capacitors also reach the output at k+2.
-* Set B then holds for 25 periods, with the CMFB phase frozen and no further strobe, so that the
-* final value is reached.
-va_sv a_sv_drv 0 pwl(0 {vdd} 24n {vdd} 24.15n 0 112n 0 112.15n {vdd})
-ra_sv a_sv_drv a_sv 1k
-va_sa a_sa_drv 0 pwl(0 0 32n 0 32.15n {vdd} 104n {vdd} 104.15n 0)
-ra_sa a_sa_drv a_sa 1k
-va_fo a_fo_drv 0 pwl(0 0 32n 0 32.15n {vdd} 104n {vdd} 104.15n 0 112n 0 112.15n {vdd})
-ra_fo a_fo_drv a_fo 1k
-va_co a_co_drv 0 pwl(0 0 32n 0 32.15n {vdd} 104n {vdd} 104.15n 0 112n 0 112.15n {vdd})
-ra_co a_co_drv a_co 1k
-va_rp a_rp_drv 0 pwl(0 0)
-ra_rp a_rp_drv a_rp 1k
-va_rn a_rn_drv 0 pwl(0 0)
-ra_rn a_rn_drv a_rn 1k
-va_rz a_rz_drv 0 pwl(0 {vdd} 24n {vdd} 24.15n 0)
-ra_rz a_rz_drv a_rz 1k
-va_fz a_fz_drv 0 pwl(0 {vdd} 24n {vdd} 24.15n 0)
-ra_fz a_fz_drv a_fz 1k
-vb_sv b_sv_drv 0 pwl(0 0 32n 0 32.15n {vdd} 96n {vdd} 96.15n 0)
-rb_sv b_sv_drv b_sv 1k
-vb_sa b_sa_drv 0 pwl(0 {vdd} 24n {vdd} 24.15n 0 112n 0 112.15n {vdd})
-rb_sa b_sa_drv b_sa 1k
-vb_fo b_fo_drv 0 pwl(0 {vdd} 24n {vdd} 24.15n 0 32n 0 32.15n {vdd} 104n {vdd} 104.15n 0 112n 0 112.15n {vdd})
-rb_fo b_fo_drv b_fo 1k
-vb_co b_co_drv 0 pwl(0 {vdd} 24n {vdd} 24.15n 0 32n 0 32.15n {vdd} 104n {vdd} 104.15n 0)
-rb_co b_co_drv b_co 1k
-vb_rp b_rp_drv 0 pwl(0 0)
-rb_rp b_rp_drv b_rp 1k
-vb_rn b_rn_drv 0 pwl(0 0 112n 0 112.15n {vdd})
-rb_rn b_rn_drv b_rn 1k
-vb_rz b_rz_drv 0 pwl(0 0)
-rb_rz b_rz_drv b_rz 1k
-vb_fz b_fz_drv 0 pwl(0 0)
-rb_fz b_fz_drv b_fz 1k
-vck ck_drv 0 pwl(0 0 96n 0 96.15n {vdd} 104n {vdd} 104.15n 0)
-rck ck_drv ck 1k
-vcm1 cm1_drv 0 pwl(0 0 48n 0 48.15n {vdd} 104n {vdd} 104.15n 0)
-rcm1 cm1_drv cm1 1k
-vcm2 cm2_drv 0 pwl(0 {vdd} 40n {vdd} 40.15n 0 112n 0 112.15n {vdd})
-rcm2 cm2_drv cm2 1k
+* reset and static controls
+vreset reset_source 0 pwl(0 0 20n 0 20.2n {vdd})
+rreset reset_source rst_n 1k
+renable vdd enable 1k
+rtest_hold test_hold 0 1k
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
 
+xdut vdd vss inp inn vcm vrefp vrefn ibias clk rst_n enable test_hold trim0 trim1 trim2 trim3
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid azurite_adc
+
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+ccode4 code4 0 5f
+ccode5 code5 0 5f
+ccode6 code6 0 5f
+ccode7 code7 0 5f
+ccode8 code8 0 5f
+ccode9 code9 0 5f
+cvalid valid 0 5f
+
+* The pump starts from the regulated rail and keeps it from there. The CMFB refresh runs for the
+* 150 periods of track before the frame, which is long enough for its control node to settle.
+.ic v(xdut.vboost)=1.85
+
+* The frame starts at 1.216 us, so the hold transfer's strobe comes at 1.296 us and the strobe
+* after multiply phase 1 at 1.360 us. The 0.1 ns step limit lets the settling band be read
+* between solver points.
 .control
+save xdut.outp xdut.outn xdut.sump xdut.sumn xdut.a_sa xdut.b_sa xdut.ck
+tran 0.1n 1.885u 0 0.1n
+
+let vdiff = v(xdut.outp) - v(xdut.outn)
+let make_a = v(xdut.a_sa)
+let make_b = v(xdut.b_sa)
+let strobe = v(xdut.ck)
 set wr_singlescale
 set wr_vecnames
-save outp outn b_sa
-tran 20p 320n 0 50p
-let vdiff = v(outp) - v(outn)
-let make = v(b_sa)
-wrdata settle.txt vdiff make
+wrdata settle.txt vdiff make_a make_b strobe
+
+* output and summing-node common mode at the end of the hold transfer and of multiply phase 1,
+* and the output's range over the frame
+let output_cm = (v(xdut.outp) + v(xdut.outn)) / 2
+let sum_cm = (v(xdut.sump) + v(xdut.sumn)) / 2
+meas tran hold_output_cm avg output_cm from=1.293u to=1.296u
+meas tran hold_sum_cm avg sum_cm from=1.293u to=1.296u
+meas tran multiply_output_cm avg output_cm from=1.357u to=1.360u
+meas tran multiply_sum_cm avg sum_cm from=1.357u to=1.360u
+meas tran frame_output_cm_low min output_cm from=1.29u to=1.88u
+meas tran frame_output_cm_high max output_cm from=1.29u to=1.88u
+let hold_output_cm_mv = hold_output_cm * 1e3
+let hold_sum_cm_mv = hold_sum_cm * 1e3
+let multiply_output_cm_mv = multiply_output_cm * 1e3
+let multiply_sum_cm_mv = multiply_sum_cm * 1e3
+echo "hold_output_cm_mv = $&hold_output_cm_mv"
+echo "hold_sum_cm_mv = $&hold_sum_cm_mv"
+echo "multiply_output_cm_mv = $&multiply_output_cm_mv"
+echo "multiply_sum_cm_mv = $&multiply_sum_cm_mv"
+let frame_output_cm_low_mv = frame_output_cm_low * 1e3
+let frame_output_cm_high_mv = frame_output_cm_high * 1e3
+echo "frame_output_cm_low_mv = $&frame_output_cm_low_mv"
+echo "frame_output_cm_high_mv = $&frame_output_cm_high_mv"
 .endc
+
 .end

@@ -1,4 +1,3 @@
-import math
 import os
 import subprocess
 import sys
@@ -11,8 +10,18 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / 'benches' / 'settle.py'
 CASES = ROOT / 'tests' / 'cases'
 
-# the make control crosses half swing 75 ps after the output starts to move
-EDGE_DELAY = 0.075
+# The cases hold a hold transfer and three multiply phases on a 0.2 ns grid. Each phase starts
+# from the gap's rail when its make control rises, and its strobe comes 48 ns later.
+PHASE_NS = 48.0
+EDGE_NS = 0.1
+
+
+def expected_ns(rail, final, tau):
+    t = np.arange(0, PHASE_NS, 1e-4)
+    output = final + (rail - final) * np.exp(-t / tau)
+    held = output[t >= PHASE_NS - 1.0].mean()
+    outside = np.nonzero(np.abs(output - held) > 5e-4 * abs(held))[0]
+    return t[outside[-1]] + EDGE_NS
 
 
 def run(*args, env=None):
@@ -27,37 +36,43 @@ def figure(result, name):
     raise AssertionError('%s not printed: %r' % (name, result.stdout))
 
 
-def test_exponential_rise():
+def test_slower_second_phase_is_the_worst():
     result = run(str(CASES / 'settle_rise.txt'))
     assert result.returncode == 0, result.stderr
-    expected = 4.0 * math.log(1 / 5e-4) - EDGE_DELAY
-    assert figure(result, 'settle_ns') == pytest.approx(expected, abs=0.2)
-    assert figure(result, 'final_mv') == pytest.approx(560.0, abs=0.1)
+    assert figure(result, 'settle_ns') == pytest.approx(expected_ns(-0.9, 0.52, 4.5), abs=0.2)
+    assert figure(result, 'worst_phase') == 2
+    assert figure(result, 'final_mv') == pytest.approx(520.0, abs=0.1)
+    assert figure(result, 'full_scale_phases') == 2
 
 
-def test_exponential_fall_keeps_sign():
+def test_slower_first_phase_is_the_worst():
+    result = run(str(CASES / 'settle_rise_order.txt'))
+    assert result.returncode == 0, result.stderr
+    assert figure(result, 'settle_ns') == pytest.approx(expected_ns(-0.9, 0.54, 4.5), abs=0.2)
+    assert figure(result, 'worst_phase') == 1
+    assert figure(result, 'final_mv') == pytest.approx(540.0, abs=0.1)
+
+
+def test_negative_residues_keep_their_sign():
     result = run(str(CASES / 'settle_fall.txt'))
     assert result.returncode == 0, result.stderr
-    expected = 2.0 * math.log(1 / 5e-4) - EDGE_DELAY
-    assert figure(result, 'settle_ns') == pytest.approx(expected, abs=0.2)
-    assert figure(result, 'final_mv') == pytest.approx(-560.0, abs=0.1)
-
-
-def test_ringing_counts_the_last_excursion():
-    tau, frequency = 6e-9, 100e6
-    t = np.arange(0, 200e-9, 1e-12)
-    error = np.abs(np.exp(-t / tau) * np.cos(2 * np.pi * frequency * t))
-    expected = t[np.nonzero(error > 5e-4)[0][-1]] * 1e9 - EDGE_DELAY
-    result = run(str(CASES / 'settle_ring.txt'))
-    assert result.returncode == 0, result.stderr
-    assert figure(result, 'settle_ns') == pytest.approx(expected, abs=0.3)
+    assert figure(result, 'settle_ns') == pytest.approx(expected_ns(0.9, -0.40, 3.0), abs=0.2)
+    assert figure(result, 'final_mv') == pytest.approx(-400.0, abs=0.1)
+    assert figure(result, 'worst_phase') == 2
 
 
 def test_output_that_never_settles_reports_no_number():
     result = run(str(CASES / 'settle_never.txt'))
     assert result.returncode != 0
     assert 'settle_ns' not in result.stdout
-    assert 'never settles' in result.stderr
+    assert 'still outside' in result.stderr
+
+
+def test_record_without_a_full_scale_residue_fails():
+    result = run(str(CASES / 'settle_small.txt'))
+    assert result.returncode != 0
+    assert 'settle_ns' not in result.stdout
+    assert 'no multiply phase' in result.stderr
 
 
 def test_missing_file_fails(tmp_path):
@@ -73,9 +88,18 @@ def test_signoff_dir_without_waveform_fails(tmp_path):
     assert 'settle_ns' not in result.stdout
 
 
+def test_record_cut_before_the_last_strobe_fails(tmp_path):
+    lines = (CASES / 'settle_rise.txt').read_text().splitlines()
+    cut = [line for line in lines[1:] if float(line.split()[0]) <= 250e-9]
+    (tmp_path / 'settle.txt').write_text('\n'.join([lines[0]] + cut) + '\n')
+    result = run(str(tmp_path / 'settle.txt'))
+    assert result.returncode != 0
+    assert 'no strobe after it' in result.stderr
+
+
 @pytest.mark.parametrize('name, message', [
     ('settle_garbled.txt', 'not numeric'),
-    ('settle_two_columns.txt', 'expected 3'),
+    ('settle_four_columns.txt', 'expected 5'),
     ('settle_no_edge.txt', 'never switches'),
 ])
 def test_bad_input_fails(name, message):
