@@ -18,8 +18,10 @@ vboost_level vboost 0 1.85
 xbias vdd vss ibias ib_ota ib_bb ib_bo bias
 xbridge_bias vdd vss vboost vgh inp inn ib_bb bridge_bias
 
+* The CMFB stands in its refresh phase (cm2), as in ota_noise, with the refresh capacitors on
+* the output.
 xsampler vdd vss vboost vgh inp inn vcm sump sumn 0 hold_on hold_on 0 0 0 0 sampler
-xota vdd vss sump sumn outp outn vcm cm1 0 ib_ota ota
+xota vdd vss sump sumn outp outn vcm 0 always_on ib_ota ota
 xmdac vdd vss vboost sump sumn outp outn vcm vrefp vrefn
 + multiply_on hold_on always_on always_on 0 0 0 0 hold_on multiply_on always_on hold_on 0 0 multiply_on 0 mdac
 xladder vrefp vrefn thh thl vss ladder
@@ -32,40 +34,74 @@ vmultiply multiply_source 0 {(1-hold)*high}
 rmultiply multiply_source multiply_on 1k
 valways always_source 0 {high}
 ralways always_source always_on 1k
-rcm1 always_source cm1 1k
 
 cwire_sump sump vss 8f
 cwire_sumn sumn vss 8f
 cwire_outp outp vss 15f
 cwire_outn outn vss 15f
 
+* Bench instruments for the operating point alone. The summing nodes and the CMFB control node
+* hold their levels by charge in conversion and have no dc path here. Chokes of 1 GH tie each
+* summing node to its output, shifted to the summing-node level, and a servo sets the output
+* common mode through the CMFB node. The chokes are open above a few hertz, so no noise figure
+* depends on them, and the levels they give are checked below.
+bshift_p shifted_p 0 v = v(outp) - v(level_output) + v(level_sum)
+bshift_n shifted_n 0 v = v(outn) - v(level_output) + v(level_sum)
+ldc_p shifted_p sump 1g
+ldc_n shifted_n sumn 1g
+bservo servo 0 v = v(xota.vbn) + 10 * ((v(outp) + v(outn)) / 2 - v(level_output))
+lservo servo xota.cmc 1g
+
+.include conversion_levels.spice
+blevel_output level_output 0 v = {hold} > 0.5 ? v(hold_output) : v(multiply_output)
+blevel_sum level_sum 0 v = {hold} > 0.5 ? v(hold_sum) : v(multiply_sum)
+
 * junction temperature for the kT/C shares
 btemperature kelvin 0 v=temper+273.15
 rtemperature kelvin 0 1meg
 
-.noise v(outp,outn) vdriver_p dec 20 1k 100g
-
 .control
+set limit = 20m
+
+* hold transfer
 op
 let kt = 1.380649e-23 * v(kelvin)
-* kT/C of 600 fF a side, once when the sampler opens and once when set A leaves reset
-let sampling = sqrt(2 * kt / 600e-15)
-set sampling_value = $&sampling
-run
-set hold_value = $&onoise_total
+let output_cm = (v(outp) + v(outn)) / 2
+let sum_cm = (v(sump) + v(sumn)) / 2
+let output_error = abs(output_cm - v(level_output))
+let sum_error = abs(sum_cm - v(level_sum))
+let hold_output_cm_mv = output_cm * 1e3
+let hold_sum_cm_mv = sum_cm * 1e3
+print hold_output_cm_mv hold_sum_cm_mv
+if output_error gt $limit or sum_error gt $limit
+  echo "noise: hold-transfer operating point is off its conversion levels"
+  quit 1
+end
+set kt_value = $&kt
+
+* integrated from 100 kHz as in ota_noise, because the reset before every hold transfer removes
+* slower noise. The summary splits the total by device.
+noise v(outp, outn) vdriver_p dec 20 100k 10g 1
+print all > noise_hold.txt
+
+* multiply phase
 alterparam hold = 0
 reset
-run
-set multiply_value = $&onoise_total
-* residues after the hold transfer reach the input divided by 2 each cycle
-let cycles = sqrt(($multiply_value^2 + $sampling_value^2) * (1 - 0.25^9) / 3)
-let total = sqrt(2 * $sampling_value^2 + $hold_value^2 + cycles^2)
-let sampling_uv = $sampling_value * 1e6
-let reset_uv = $sampling_value * 1e6
-let hold_ota_uv = $hold_value * 1e6
-let cycles_uv = cycles * 1e6
-let input_noise_uv = total * 1e6
-print sampling_uv reset_uv hold_ota_uv cycles_uv input_noise_uv
+op
+let output_cm = (v(outp) + v(outn)) / 2
+let sum_cm = (v(sump) + v(sumn)) / 2
+let output_error = abs(output_cm - v(level_output))
+let sum_error = abs(sum_cm - v(level_sum))
+let multiply_output_cm_mv = output_cm * 1e3
+let multiply_sum_cm_mv = sum_cm * 1e3
+print multiply_output_cm_mv multiply_sum_cm_mv
+if output_error gt $limit or sum_error gt $limit
+  echo "noise: multiply-phase operating point is off its conversion levels"
+  quit 1
+end
+noise v(outp, outn) vdriver_p dec 20 100k 10g 1
+print all > noise_multiply.txt
+echo "kt = $kt_value" > noise_kt.txt
 .endc
 
 .end

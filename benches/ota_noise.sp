@@ -40,13 +40,22 @@ cwon outn 0 20f
 cwsp sump 0 15f
 cwsn sumn 0 15f
 
-* noiseless dc paths for the floating summing nodes and CMFB control, open above a few hertz
-lfbp outp sump 1g
-lfbn outn sumn 1g
-bsv sv 0 v = v(xota.vbn) + 10 * ((v(outp) + v(outn)) / 2 - v(vcm))
+* Noiseless dc paths for the floating summing nodes and CMFB control node, open above a few
+* hertz. They set the common mode that the converter shows at the end of the hold transfer.
+.include conversion_levels.spice
+bshift_p shifted_p 0 v = v(outp) - v(hold_output) + v(hold_sum)
+bshift_n shifted_n 0 v = v(outn) - v(hold_output) + v(hold_sum)
+lfbp shifted_p sump 1g
+lfbn shifted_n sumn 1g
+bsv sv 0 v = v(xota.vbn) + 10 * ((v(outp) + v(outn)) / 2 - v(hold_output))
 lsv sv xota.cmc 1g
 
 .control
+op
+let output_cm_mv = (v(outp) + v(outn)) / 2 * 1e3
+let sum_cm_mv = (v(sump) + v(sumn)) / 2 * 1e3
+echo "output_cm_mv = $&output_cm_mv"
+echo "sum_cm_mv = $&sum_cm_mv"
 ac lin 1 1meg 1meg
 let gain_mid = mag(v(outp) - v(outn))
 * integrated from 100 kHz, because the reset before every hold transfer removes slower noise
