@@ -15,13 +15,13 @@ C {ipin.sym} -200 280 0 0 {name=p8 lab=cm1}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=cm2}
 C {iopin.sym} -200 360 0 0 {name=p10 lab=ib}
 T {input pair and tail} -40 -95 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=32 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=64 L=0.25 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l101 sig_type=std_logic lab=dp}
 C {lab_pin.sym} -20 0 0 0 {name=l102 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l103 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {gm/id near 17 at 80 uA} 40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M2 W=32 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {short for gm and noise, 16 um2 for offset} 40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M2 W=64 L=0.25 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l105 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 240 0 0 0 {name=l106 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 280 30 0 0 {name=l107 sig_type=std_logic lab=tail}
