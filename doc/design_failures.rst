@@ -95,6 +95,15 @@ Simulation cost of the whole circuit
    bypass cut the iterations by 3 % and gave wrong codes at looser tolerances, and Gear
    integration took 15 % more iterations. The row stays open in signoff/pending.
 
+   Three further attempts followed. Device bypass (.options bypass=1) ran a conversion 35 %
+   faster but converted -0.5 V to code 380 and +0.5 V to 770, so it stays off. The mdac's
+   sixteen drivers lost their level shifters, because vboost is regulated to about 1.85 V and so
+   never exceeds vdd by more than 0.23 V, which an inverter on vboost driven from vdd logic
+   tolerates (64 transistors fewer, with the eight codes within 1 of the old design). The code
+   and valid outputs leave the macro from the logic bridge without a kit inverter each (22
+   transistors fewer). Eight conversions at tt then took 716 CPU-seconds on a loaded machine,
+   against 756 alone before.
+
 OTA and mdac
 ------------
 
@@ -142,6 +151,21 @@ Residue error from the release edge
    residue error fell to about 5 mV, and the endpoint error of the eight DC levels at tt went
    from 30.3 LSB to 2.0 LSB (dc_levels, schematic).
 
+Summing-node difference left by the s-plate release
+   With the bottom-plate rule in place every multiply phase still missed 2V - D Vref by up to
+   7.2 mV at tt. dc_levels now prints the miss of each phase (benches/residue.py), and a
+   least-squares fit of all misses gave a gain error of -0.72 % with no reference error and no
+   offset, so the loss scaled with the sampled residue and not with the reference step.
+   Waveforms of one conversion showed the cause. When the outgoing set opens its s-plate switches
+   at k+1, the summing nodes are left floating on the ota's input capacitance with a difference of
+   about 26 mV per volt of output (-12.8 mV after a -0.44 V residue), and the incoming set takes
+   that charge when it closes at k+2. The sequencer now drives eq, which shorts sump to sumn
+   through a small transmission gate in the first half of the release period only. A falling-edge
+   flop ends the pulse, so it opens 4 ns before the incoming set closes and no gated-clock glitch
+   can fall on the make. At tt the largest miss fell from 7.2 mV to 0.55 mV, and the endpoint
+   error of the eight levels from 2.44 to 0.52 LSB (signoff sim dc_levels --corner tt at commit
+   3a7d86f, schematic).
+
 Falling-edge strobe
    Moving the comparator strobe half a period after the sampling set opens, to keep kick-back
    off the sample, made the low comparator decide D = 0 for an output of -310 mV (170 mV of
@@ -159,6 +183,16 @@ Wide d_cosim vectors
 
 Benches
 -------
+
+sfdr phases did not follow the sequencer
+   The sfdr deck drove cm1 and cm2 with an 8-period repeat, so from its second cycle both CMFB
+   phases were on together and tied the ota outputs to vcm, and it also opened set B's plates in
+   periods 1 and 11 and set A's in period 11, where the sequencer keeps them on the output. Each
+   source now follows the RTL, and tests/test_sfdr_schedule.py reads the RTL's levels from an
+   Icarus run (tests/schedule_tb.sv) and compares every control in every period of the deck's
+   16-period cycle. With the corrected phases the held output at tt gave 68.9 dB, with HD3 at
+   -68.9 dB at the ota output and -73.7 dB across the held sampling capacitors (schematic,
+   commit 3a7d86f without the summing-node short).
 
 Print step capped the timestep
    A .tran print step of 0.1 ns also sets the largest timestep, so the first whole-circuit run

@@ -116,3 +116,38 @@ Findings
      - major
      - cm1 and cm2 run continuously outside reset, in track and with enable low.
      - make logic: cm1, cm2 and the boost pump pulse keep running with enable low. A conversion after a disturbed CMFB node is not yet in the startup bench (signoff/pending).
+   * - R12
+     - Eight conversions cost 17.5 CPU-minutes and the whole run 354 CPU-minutes, because the
+       sampler was 266 separate transistor instances and every quiet clk period cost about 27
+       solver points, so a 2-core machine could not finish CI inside 120 minutes.
+     - major
+     - Parallel units merged with m and mult, a breakpoint-free bench clock, xtrtol = 7 and KLU
+       (design failure 'Simulation cost of the whole circuit'); the mdac drivers without level
+       shifters and the code outputs without kit inverters (86 transistors fewer). Device bypass
+       was tried and gives wrong codes.
+     - CI_CPU_FIGURES
+   * - R13
+     - At reltol = 1e-3 the eight codes at tt moved by up to 1 against 1e-4 and the endpoint
+       figure went from 2.03 to 2.93 LSB, inside the 3 LSB limit by 0.07.
+     - major
+     - The whole-circuit decks run at reltol = 1e-4 and chgtol = 1e-13, each checked against a
+       run ten times tighter (reltol = 1e-5, chgtol = 1e-14) of the same design at tt.
+     - dc_levels at tt on the merged design (commit bdd5121): codes 54, 970, 132, 859, 291, 745, 477 and 554 and endpoint error 0.844 LSB at reltol = 1e-4, and the same eight codes and 0.844 LSB at reltol = 1e-5 with chgtol = 1e-14 (the run folder's deck with the two tolerances changed, 1,994 CPU-seconds). On the design before the summing-node short the two runs differed by one code (856 against 857) and gave 2.444 LSB both.
+   * - R16
+     - The sfdr deck drove cm1 and cm2 with an 8-period repeat, so both CMFB phases were on
+       together from the second cycle and every sfdr figure was void.
+     - blocker
+     - Every phase source follows the RTL: tests/test_sfdr_schedule.py runs tests/schedule_tb.sv
+       in Icarus and compares each control in each period of the deck's cycle, with cases that
+       shift an edge, overlap the CMFB phases or drop a control. sfdr.py prints HD2 and HD3 of
+       the voltage held across the sampling capacitors as well as at the ota output.
+     - R16_FIGURES
+   * - R21
+     - Each multiply phase missed 2V - D Vref by about 5 mV, so the codes stepped by 2 to 4 LSB
+       across the decision thresholds and the 3 LSB rows had nothing left for mismatch.
+     - major
+     - dc_levels prints the miss of each phase and its fit (benches/residue.py). The cause was
+       the summing nodes' difference left by the s-plate release (design failure 'Summing-node
+       difference left by the s-plate release'); the sequencer's eq pulse shorts them in the first
+       half of the release period.
+     - signoff sim dc_levels --corner tt on the merged design (commit bdd5121): largest miss 0.50 mV in every phase (7.2 mV before), gain error -0.12 %, reference error -0.15 %, offset -0.06 mV, endpoint error 0.84 LSB (2.44 before).
