@@ -47,6 +47,93 @@ xlo vdd vss outp outn thl thh ck q_lo comparator
 .control
 save v(vdd) v(half) v(ck) v(q_hi) v(q_lo) v(thh) v(thl) v(outp) v(dp) i(vrp) i(vmp)
 
+* Decisions of both comparators at the residues the converter presents, from 30 mV beyond each
+* threshold to full scale, at both ends of the output common mode that the ota_settle
+* runs show over a frame. The sequencer registers a decision at the clk edge after the strobe,
+* 7.7 ns after the strobe crosses half the supply. A strobe on the falling clk edge leaves half a
+* period less, 3.7 ns. Each case follows two strobes at the opposite decision, so the latch must
+* flip. The redundancy absorbs a threshold error below 125 mV, so only the larger overdrives
+* count as wrong decisions, and a 30 mV case that goes the other way counts as a threshold shift.
+alterparam mode=2
+set wrong_sequencer = 0
+set wrong_half = 0
+set shifted = 0
+set resolve_worst = 0
+foreach common 0.81 1.02
+  foreach out -0.56 -0.31 -0.17 -0.11 0.11 0.17 0.31 0.56
+    foreach node 0 1
+      let threshold = 0.14 - 0.28 * $node
+      let expect = $out gt threshold
+      let large = abs($out - threshold) gt 0.125
+      set expect_value = "$&expect"
+      set large_value = "$&large"
+      let start_level = 0.56
+      if expect
+        let start_level = -0.56
+      end
+      alterparam cmo=$common
+      alterparam level=$out
+      alterparam previous=$&start_level
+      reset
+      tran 10p 150n
+
+      * vectors made before the run stay in the previous plot
+      let expect = $expect_value
+      let large = $large_value
+      let halfv = v(vdd)[0]/2
+      if $node
+        let q = v(q_lo)
+      else
+        let q = v(q_hi)
+      end
+      meas tran t_strobe when v(ck)=$&halfv rise=3
+      let t_half = t_strobe + 3.7n
+      let t_sequencer = t_strobe + 7.7n
+      meas tran q_half find q at=$&t_half
+      meas tran q_sequencer find q at=$&t_sequencer
+      let decided_half = q_half gt halfv
+      let decided_sequencer = q_sequencer gt halfv
+      let right = (decided_half eq expect) and (decided_sequencer eq expect)
+
+      * only a latch that flipped has a resolve time
+      set resolved = "-"
+      if right
+        if expect
+          meas tran t_q when q=$&halfv rise=1 td=$&t_strobe
+        else
+          meas tran t_q when q=$&halfv fall=1 td=$&t_strobe
+        end
+        let resolve_ns = (t_q - t_strobe) * 1e9
+        set resolved = "$&resolve_ns"
+        if resolve_ns gt $resolve_worst
+          set resolve_worst = "$&resolve_ns"
+        end
+      end
+      if large
+        if decided_half ne expect
+          let wrong_half = $wrong_half + 1
+          set wrong_half = "$&wrong_half"
+        end
+        if decided_sequencer ne expect
+          let wrong_sequencer = $wrong_sequencer + 1
+          set wrong_sequencer = "$&wrong_sequencer"
+        end
+      else
+        if right eq 0
+          let shifted = $shifted + 1
+          set shifted = "$&shifted"
+        end
+      end
+      echo "case comparator $node (0 high, 1 low), output $out V, common mode $common V: decided $&decided_sequencer at 7.7 ns and $&decided_half at 3.7 ns, nominal $&expect, resolved in $resolved ns"
+    end
+  end
+end
+echo "wrong_decisions_sequencer = $wrong_sequencer"
+echo "wrong_decisions_half_period = $wrong_half"
+echo "threshold_shifts_30mv = $shifted"
+echo "resolve_ns_worst = $resolve_worst"
+alterparam cmo=0.9
+
 * coarse trip search, 4 mV a strobe from -48 mV
 alterparam mode=0
 alterparam start=-48m
@@ -141,92 +228,6 @@ echo "t_kick_ns = $&t_kick_ns"
 ac lin 1 10meg 10meg
 let cin_ff = abs(imag(i(vmp)))/(2*pi*10e6)*1e15
 echo "cin_ff = $&cin_ff"
-
-* Decisions of both comparators at the residues the converter presents, from 30 mV beyond each
-* threshold to full scale, at both ends of the output common mode that the ota_settle
-* runs show over a frame. The sequencer registers a decision at the clk edge after the strobe,
-* 7.7 ns after the strobe crosses half the supply. A strobe on the falling clk edge leaves half a
-* period less, 3.7 ns. Each case follows two strobes at the opposite decision, so the latch must
-* flip. The redundancy absorbs a threshold error below 125 mV, so only the larger overdrives
-* count as wrong decisions, and a 30 mV case that goes the other way counts as a threshold shift.
-alterparam mode=2
-set wrong_sequencer = 0
-set wrong_half = 0
-set shifted = 0
-set resolve_worst = 0
-foreach common 0.81 1.02
-  foreach out -0.56 -0.31 -0.17 -0.11 0.11 0.17 0.31 0.56
-    foreach node 0 1
-      let threshold = 0.14 - 0.28 * $node
-      let expect = $out gt threshold
-      let large = abs($out - threshold) gt 0.125
-      set expect_value = "$&expect"
-      set large_value = "$&large"
-      let start_level = 0.56
-      if expect
-        let start_level = -0.56
-      end
-      alterparam cmo=$common
-      alterparam level=$out
-      alterparam previous=$&start_level
-      reset
-      tran 10p 150n
-
-      * vectors made before the run stay in the previous plot
-      let expect = $expect_value
-      let large = $large_value
-      let halfv = v(vdd)[0]/2
-      if $node
-        let q = v(q_lo)
-      else
-        let q = v(q_hi)
-      end
-      meas tran t_strobe when v(ck)=$&halfv rise=3
-      let t_half = t_strobe + 3.7n
-      let t_sequencer = t_strobe + 7.7n
-      meas tran q_half find q at=$&t_half
-      meas tran q_sequencer find q at=$&t_sequencer
-      let decided_half = q_half gt halfv
-      let decided_sequencer = q_sequencer gt halfv
-      let right = (decided_half eq expect) and (decided_sequencer eq expect)
-
-      * only a latch that flipped has a resolve time
-      set resolved = "-"
-      if right
-        if expect
-          meas tran t_q when q=$&halfv rise=1 td=$&t_strobe
-        else
-          meas tran t_q when q=$&halfv fall=1 td=$&t_strobe
-        end
-        let resolve_ns = (t_q - t_strobe) * 1e9
-        set resolved = "$&resolve_ns"
-        if resolve_ns gt $resolve_worst
-          set resolve_worst = "$&resolve_ns"
-        end
-      end
-      if large
-        if decided_half ne expect
-          let wrong_half = $wrong_half + 1
-          set wrong_half = "$&wrong_half"
-        end
-        if decided_sequencer ne expect
-          let wrong_sequencer = $wrong_sequencer + 1
-          set wrong_sequencer = "$&wrong_sequencer"
-        end
-      else
-        if right eq 0
-          let shifted = $shifted + 1
-          set shifted = "$&shifted"
-        end
-      end
-      echo "case comparator $node (0 high, 1 low), output $out V, common mode $common V: decided $&decided_sequencer at 7.7 ns and $&decided_half at 3.7 ns, nominal $&expect, resolved in $resolved ns"
-    end
-  end
-end
-echo "wrong_decisions_sequencer = $wrong_sequencer"
-echo "wrong_decisions_half_period = $wrong_half"
-echo "threshold_shifts_30mv = $shifted"
-echo "resolve_ns_worst = $resolve_worst"
 .endc
 
 .end
