@@ -108,6 +108,17 @@ Floating common-mode node in the loop bench
    point had both outputs near 1.47 V. The loop bench holds that node with 1 Gohm and the summing
    nodes with chokes, and its second phase needs a nodeset at ss_cold.
 
+Noise over 400 uV at ss_hot
+   Once the noise bench ran at the operating point of conversion and counted each kT/C at its
+   real weight, it gave 404.6 uV at ss_hot. The ota made 263 uV of it at the end of the hold
+   transfer and 309 uV at the output of each multiply phase, 38 % from the input pair and 20 %
+   from the PMOS top sources. The input pair went from 32/0.5 um to 64/0.25 um in 16 fingers,
+   which keeps the gate area and so the offset, and its larger gm shrinks every other device's
+   share. At ss_hot the ota's share fell to 245 uV and the total to 389.0 uV. The DC gain rose
+   to 72.2 dB at ss_hot, and the phase margin fell from 70.5 to 65.8 degrees at tt and from 70.4
+   to 65.9 at ff_cold (ota_loop, schematic). The eight DC levels then gave an endpoint error
+   of 1.67 LSB at tt and 2.40 LSB at ss_hot (dc_levels, schematic).
+
 Comparator and ladder
 ---------------------
 
@@ -123,6 +134,15 @@ History in the decisions
 Offset
    Input pairs of 4/0.3 um gave about 15 mV of offset sigma over six samples. 8/0.5 um inputs and
    2/0.3 um latch devices give about 8.3 mV.
+
+Threshold follows the output common mode
+   The two input pairs of the StrongARM share one tail, so each pair's gain follows its own
+   common mode. With the ota output 90 mV below the ladder's 0.9 V the output pair has less
+   overdrive than the threshold pair and both thresholds move out beyond 170 mV, and at 120 mV
+   above it they move in below 110 mV (comparator bench at tt and ff_cold, 30 mV cases). The
+   redundancy absorbs threshold errors below 125 mV, so no fix was made. The ota output sits at
+   856 to 873 mV before the first two strobes (ota_settle), where the shift is smaller, and the
+   two common modes of the bench are the extremes over a frame, gaps included.
 
 Conversion schedule
 -------------------
@@ -145,9 +165,22 @@ Residue error from the release edge
 Falling-edge strobe
    Moving the comparator strobe half a period after the sampling set opens, to keep kick-back
    off the sample, made the low comparator decide D = 0 for an output of -310 mV (170 mV of
-   overdrive) in two of the first three phases. The cause was not found, and the strobe stays
-   on the rising edge. The residue error it was meant to cure came from the release edge
-   (above).
+   overdrive) in two of the first three phases. The comparator is not the cause. A conversion of
+   the whole circuit at tt with the strobe flop on the falling clk edge (a patched copy of the
+   present sequencer) decided all ten residues correctly, -325.8 mV among them, 1.1 ns after the
+   strobe and 3.5 ns before the register edge. The comparator bench decides every residue
+   170 mV or more from a threshold correctly at every corner with 3.7 ns left, at both ends of
+   the output common mode (see the design review, R18).
+   The failure is reproduced in the sequencer as it stood then, whose registered output ck was
+   both the strobe and the qualifier of the decision register (register_now && ck). Moving that
+   flop to the falling edge while it still takes ck_next, which belongs to the coming period,
+   makes the strobe rise half a period before the sampling set opens instead of after, and at
+   the register edge ck is already low again. No decision is ever registered, so D stays at its
+   reset value 0 at any overdrive (Icarus, ten strobes and none registered, code 512 with every
+   decision meant to be -1). The present sequencer qualifies the register with its own strobe
+   flop and drives ck from it, so a later strobe must be made from that flop. The strobe stays
+   on the rising edge, because the residue error it was meant to cure came from the release
+   edge (above).
 
 Sequencer interface
 -------------------
@@ -159,6 +192,33 @@ Wide d_cosim vectors
 
 Benches
 -------
+
+ota_settle on stand-ins
+   The first ota_settle held the CMFB control node through 1 Gohm from a servo source, took
+   vboost from a source, drove the switches from sources, and opened the feedback capacitor at
+   k+1, which the sequencer no longer does. It now converts -0.55 V once through the whole
+   circuit, with the sequencer's RTL through d_cosim, the CMFB on cm1 and cm2 and the boost on
+   the pump pulse, and reads every multiply phase that ends at a residue of 280 mV or more. The
+   sampling set opening with the strobe moves the output by about 1 mV, so a phase ends where the
+   strobe starts to rise. The worst phase depends on the residues. With the earlier input pair
+   the run at ss_hot gave 35.3 ns in phase 9, a step to -306 mV, where the present one ends
+   phase 9 near zero. A run at ss_hot with +0.55 V gave the mirror image (25.3 ns to +283.7 mV),
+   as the schematic without mismatch is symmetric.
+
+Noise around a broken operating point
+   The noise bench tied cm2 low, so junction leakage set the CMFB control node, the outputs sat
+   at 0.068 V at tt and 1.60 V at ss_hot, and the ota share at ss_hot read 125 uV against 261 uV
+   from ota_noise. It also weighted set B's capture of the held output by 1/4, where it enters
+   the first multiply phase at full weight. In conversion the output common mode sits 27 to
+   44 mV below vcm and the summing nodes 49 to 69 mV below it at the end of the hold transfer
+   (ota_settle), so a servo to vcm would miss too. The bench now holds the CMFB in its refresh
+   phase and sets the summing nodes and the CMFB node through chokes to the levels that the
+   ota_settle runs give (benches/conversion_levels.spice), and stops unless both common modes
+   are within 20 mV of them before .noise, which is integrated from 100 kHz as in ota_noise.
+   benches/noise_budget.py adds the shares and splits the hold transfer into the ota's blocks
+   and the input side, and the ota's part agrees with ota_noise within 0.2 %. The CMFB phase at the end of the hold transfer alternates from frame
+   to frame. The bench holds the refresh phase as ota_noise does, and a run at ss_hot in the
+   other phase gave 392.3 uV against 389.0 uV.
 
 Print step capped the timestep
    A .tran print step of 0.1 ns also sets the largest timestep, so the first whole-circuit run

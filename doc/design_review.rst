@@ -59,7 +59,7 @@ Findings
      - major
      - Per-edge schedule (strobe, release, make); ota_settle starts from the state the gap
        leaves.
-     - ota_settle from the state the gap leaves: 23.2, 33.2, 29.2 and 25.5 ns at tt, ss_hot, ss_cold and ff_cold (limit 40 ns). The release edge was refined later (see the design failures): only the s-plates open at k+1.
+     - ota_settle from the state the gap leaves, in a conversion of the whole circuit with the sequencer's RTL (see R14): 23.9, 25.3, 24.8 and 18.5 ns at tt, ss_hot, ss_cold and ff_cold (limit 40 ns). The release edge was refined later (see the design failures): only the s-plates open at k+1.
    * - R7
      - In test_hold a -60 dB residue is about one code, and the tone phase repeats every frame.
      - major
@@ -70,7 +70,7 @@ Findings
      - Noise at ss_hot reaches 400 to 500 uV with the planned capacitors.
      - blocker
      - Cs = 600 fF, C_u = 300 fF, set B samples during the hold transfer.
-     - noise bench at tt: 284 uV (sampling 118, set A reset 118, hold-transfer ota 188, nine cycles 134 uV). ota_noise at ss_hot: 261 uV for the hold-transfer share against its 230 uV budget.
+     - noise bench at ss_hot (see R17): 389.0 uV (sampling, set A reset and set B's capture 135 uV each, hold-transfer ota 245, input side 44, nine cycles 185 uV). ota_noise at ss_hot: 244.9 uV for the hold-transfer share against its 230 uV budget.
    * - R9
      - Track bandwidth at ss_hot was 92 MHz, so a 247 MHz tone loses 9 dB.
      - major
@@ -116,3 +116,32 @@ Findings
      - major
      - cm1 and cm2 run continuously outside reset, in track and with enable low.
      - make logic: cm1, cm2 and the boost pump pulse keep running with enable low. A conversion after a disturbed CMFB node is not yet in the startup bench (signoff/pending).
+   * - R14
+     - ota_settle held the CMFB control node through 1 Gohm from a servo source, took vboost
+       from a source and opened the feedback capacitor at k+1, which the sequencer no longer
+       does, so its figure was not the converter's.
+     - major
+     - ota_settle converts -0.55 V once through the whole circuit: the sequencer's RTL through
+       d_cosim, the switched-capacitor CMFB on cm1 and cm2, the boost pumped by the sequencer,
+       the mdac sets and both comparators as the load. Every multiply phase that ends at a
+       residue of 280 mV or more is read, and the worst is the figure.
+     - ota_settle (schematic): 23.9, 25.3, 24.8 and 18.5 ns at tt, ss_hot, ss_cold and ff_cold (limit 40 ns), each the worst of four or five full-scale phases. tests/test_settle.py covers the measurement.
+   * - R17
+     - The noise bench ran .noise with cm2 tied low, so leakage set the CMFB node and the outputs
+       sat at 0.068 V at tt and 1.60 V at ss_hot. Its ota share at ss_hot was half of
+       ota_noise's, and set B's capture of the held output was weighted 1/4 instead of 1.
+     - major
+     - The bench sets the output and summing-node common mode to the levels measured in
+       conversion and stops unless both are within 20 mV before .noise. Every kT/C counts at its
+       real weight. The corrected sum was 404.6 uV at ss_hot, so the ota's input pair went from
+       32/0.5 to 64/0.25 um at the same gate area.
+     - noise (schematic): 331.3, 389.0, 292.7 and 291.8 uV at tt, ss_hot, ss_cold and ff_cold (limit 400 uV). Hold-transfer ota share 245.2 uV at ss_hot against 244.9 uV from ota_noise. tests/test_noise_budget.py covers the sum.
+   * - R18
+     - With the strobe on the falling clk edge the low comparator decided D = 0 for an output of
+       -310 mV in the whole circuit, and the cause was not found.
+     - major
+     - The cause was in the sequencer of that time, not in the comparator. Its strobe flop also
+       qualified the decision register, so moved to the falling edge it strobed half a period
+       early and let no decision register (see the design failures). The strobe stays on the
+       rising edge, and a later strobe must be made from the sequencer's own strobe flop.
+     - comparator bench (doc/review_runs, schematic): at every corner no wrong decision for residues 170 mV or more from a threshold, at output common mode 0.81 and 1.02 V, read 7.7 ns after the strobe as the sequencer does and 3.7 ns after it. The worst resolve time is 1.09, 1.78, 1.38 and 0.70 ns at tt, ss_hot, ss_cold and ff_cold, and 1.26, 2.02, 1.92 and 0.80 ns at 1 mV from the trip point. Four 30 mV cases a corner go the other way, because the threshold follows the output common mode (see the design failures). A conversion of the whole circuit at tt with a falling-edge strobe decided all ten residues correctly.

@@ -41,20 +41,25 @@ or extracted yet, and the real-number model does not exist yet, so the model row
 | feedthrough_27c: 200 MHz hold feedthrough at 27 C after trim | -60 dB | -66.2 | -67.9 | -67.9 | -62.9 | met |
 | feedthrough: the same at 1.62/1.98 V and -40/125 C | -54 dB | -56.9 | -59.5 | -59.5 | -56.6 | met |
 | sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 54.9 | 64.8 | 51.3 | 67.8 | met |
-| ota_settling: multiply phase, from the gap's end state | 40 ns | 22.9 | 34.5 | 29.3 | 25.7 | met |
-| ota_gain: open-loop DC gain | 70 dB | 72.6 | 70.1 | 73.5 | 72.4 | met |
-| ota_phase_margin, ota_cm_phase_margin | 60 deg | 70.5, 86.1 | 71.4, 86.2 | 74.1, 82.3 | 70.4, 86.1 | met |
+| ota_settling: worst full-scale multiply phase of one conversion, from the gap's end state | 40 ns | 23.9 | 25.3 | 24.8 | 18.5 | met |
+| ota_gain: open-loop DC gain | 70 dB | 74.8 | 72.2 | 75.7 | 74.6 | met |
+| ota_phase_margin, ota_cm_phase_margin | 60 deg | 65.8, 85.6 | 67.4, 84.9 | 70.0, 81.8 | 65.9, 85.8 | met |
 | bridge_bias_phase_margin | 60 deg | 82.5 | 84.1 | 78.9 | 82.2 | met |
 | startup: rails, bias, CMFB and vgh settled 7 us after the ramp | 1 | 0 | 0 | 0 | 1 | open (vgh still rising) |
-| noise: input-referred, estimate from .noise plus kT/C | 400 uV | 284 | 253 | 247 | 239 | met |
+| noise: input-referred, estimate from .noise plus kT/C | 400 uV | 331.3 | 389.0 | 292.7 | 291.8 | met |
 | power: frame average at 1.8 V and 27 C | 2 mW | 0.86 | 0.69 | 0.69 | 0.85 | met |
 | logic_reset: unknown sequencer outputs after reset (Icarus) | 0 | 0 | | | | met |
 | model_match, sndr, ft_untrimmed, ft_trimmed (model) | | | | | | model not built |
 | logic_bench, flow_violations, setup_slack, hold_slack | | | | | | not built |
 
-The whole-circuit runs exclude the sequencer's own power, which the flow will estimate. The
-datasheet, the layout rows and the model rows are not written yet, and `signoff/pending` lists
-them with every open figure.
+The rows ota_settling, ota_gain, the two phase margins and noise come instead from
+`signoff sim signoff/azurite.toml BENCH --corner CORNER` runs of ota_settle, ota_loop and noise
+on 2026-12-21 after the ota's input pair became 64/0.25 um (schematic). ota_settle now converts
+-0.55 V once through the whole circuit with the sequencer's RTL, and noise runs at the common
+mode of conversion with every kT/C at its real weight (doc/design_failures.rst). The other rows
+predate that change. The whole-circuit runs exclude the sequencer's own power, which the flow
+will estimate. The datasheet, the layout rows and the model rows are not written yet, and
+`signoff/pending` lists them with every open figure.
 
 
 ## Ports
