@@ -167,10 +167,12 @@ Falling-edge strobe
    off the sample, made the low comparator decide D = 0 for an output of -310 mV (170 mV of
    overdrive) in two of the first three phases. The comparator is not the cause. A conversion of
    the whole circuit at tt with the strobe flop on the falling clk edge (a patched copy of the
-   present sequencer) decided all ten residues correctly, -325.8 mV among them, 1.1 ns after the
-   strobe and 3.5 ns before the register edge. The comparator bench decides every residue
-   170 mV or more from a threshold correctly at every corner with 3.7 ns left, at both ends of
-   the output common mode (see the design review, R18).
+   present sequencer, and the ota's earlier input pair) decided all ten residues correctly,
+   -325.8 mV among them, 1.1 ns after the strobe and 3.5 ns before the register edge. The
+   comparator bench decides every residue 170 mV or more from a threshold correctly at every
+   corner with 3.7 ns left, at both ends of the output common mode (see the design review,
+   R18).
+
    The failure is reproduced in the sequencer as it stood then, whose registered output ck was
    both the strobe and the qualifier of the decision register (register_now && ck). Moving that
    flop to the falling edge while it still takes ck_next, which belongs to the coming period,
@@ -216,7 +218,7 @@ Noise around a broken operating point
    ota_settle runs give (benches/conversion_levels.spice), and stops unless both common modes
    are within 20 mV of them before .noise, which is integrated from 100 kHz as in ota_noise.
    benches/noise_budget.py adds the shares and splits the hold transfer into the ota's blocks
-   and the input side, and the ota's part agrees with ota_noise within 0.2 %. The CMFB phase at the end of the hold transfer alternates from frame
+   and the input side, and the ota's part agrees with ota_noise within 1 %. The CMFB phase at the end of the hold transfer alternates from frame
    to frame. The bench holds the refresh phase as ota_noise does, and a run at ss_hot in the
    other phase gave 392.3 uV against 389.0 uV.
 
