@@ -167,8 +167,8 @@ Falling-edge strobe
    off the sample, made the low comparator decide D = 0 for an output of -310 mV (170 mV of
    overdrive) in two of the first three phases. The comparator is not the cause. A conversion of
    the whole circuit at tt with the strobe flop on the falling clk edge (a patched copy of the
-   present sequencer, and the ota's earlier input pair) decided all ten residues correctly,
-   -325.8 mV among them, 1.1 ns after the strobe and 3.5 ns before the register edge. The
+   present sequencer) decided all ten residues correctly, -314.3 mV among them, at most 1.1 ns
+   after the strobe and 3.5 ns before the register edge. The
    comparator bench decides every residue 170 mV or more from a threshold correctly at every
    corner with 3.7 ns left, at both ends of the output common mode (see the design review,
    R18).
