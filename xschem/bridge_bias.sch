@@ -365,3 +365,58 @@ C {capa.sym} 500 2740 0 0 {name=Cw_vgh m=1 value=60f footprint=1206 device="wire
 C {lab_pin.sym} 500 2710 0 0 {name=l224 sig_type=std_logic lab=vgh}
 C {lab_pin.sym} 500 2770 0 0 {name=l225 sig_type=std_logic lab=vss}
 T {wire estimate} 460 2785 0 0 0.2 0.2 {}
+T {slew assist} 0 2900 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3020 0 0 {name=Ms1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2990 0 1 {name=l226 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 180 3020 0 0 {name=l227 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 220 3050 0 1 {name=l228 sig_type=std_logic lab=st}
+C {lab_pin.sym} 220 3020 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {senses nb} 160 3065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3020 0 0 {name=Ms2 L=1 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2990 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 3020 0 0 {name=l231 sig_type=std_logic lab=na}
+C {lab_pin.sym} 520 3050 0 1 {name=l232 sig_type=std_logic lab=st}
+C {lab_pin.sym} 520 3020 0 1 {name=l233 sig_type=std_logic lab=vss}
+T {4 x ms1, trips near +50 mV} 460 3065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3020 0 0 {name=Mst L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2990 0 1 {name=l234 sig_type=std_logic lab=st}
+C {lab_pin.sym} 780 3020 0 0 {name=l235 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 820 3050 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 3020 0 1 {name=l237 sig_type=std_logic lab=vss}
+T {5 uA tail} 760 3065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 3020 0 0 {name=Msd L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 2990 0 1 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 3020 0 0 {name=l239 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1120 3050 0 1 {name=l240 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1120 3020 0 1 {name=l241 sig_type=std_logic lab=vdd}
+T {diode} 1060 3065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 3020 0 0 {name=Msm L=1 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2990 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 3020 0 0 {name=l243 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1420 3050 0 1 {name=l244 sig_type=std_logic lab=slew}
+C {lab_pin.sym} 1420 3020 0 1 {name=l245 sig_type=std_logic lab=vdd}
+T {2 x ms1 current} 1360 3065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 3020 0 0 {name=Mks L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 2990 0 1 {name=l246 sig_type=std_logic lab=slew}
+C {lab_pin.sym} 1680 3020 0 0 {name=l247 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1720 3050 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 3020 0 1 {name=l249 sig_type=std_logic lab=vss}
+T {5 uA threshold} 1660 3065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3020 0 0 {name=Mip L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 2990 0 1 {name=l250 sig_type=std_logic lab=vboost}
+C {lab_pin.sym} 1980 3020 0 0 {name=l251 sig_type=std_logic lab=slew}
+C {lab_pin.sym} 2020 3050 0 1 {name=l252 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 2020 3020 0 1 {name=l253 sig_type=std_logic lab=vboost}
+T {shifts to vboost} 1960 3065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 3020 0 0 {name=Min L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 2990 0 1 {name=l254 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 2280 3020 0 0 {name=l255 sig_type=std_logic lab=slew}
+C {lab_pin.sym} 2320 3050 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 3020 0 1 {name=l257 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 3020 0 0 {name=Mpu L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 2990 0 1 {name=l258 sig_type=std_logic lab=vboost}
+C {lab_pin.sym} 2580 3020 0 0 {name=l259 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 2620 3050 0 1 {name=l260 sig_type=std_logic lab=vgh}
+C {lab_pin.sym} 2620 3020 0 1 {name=l261 sig_type=std_logic lab=vboost}
+T {about 1 V/us into cdec} 2560 3065 0 0 0.2 0.2 {}
+T {while vgh is far below its level the replica gate is off and nb sits near vdd. The comparator then turns Mpu on, which lifts vgh from vboost far faster than the amplifier can with its 5 uA tail, and releases it when nb comes within about 50 mV of na. Mpu is held off from vboost, not vdd, because vboost is above vdd at ss} 0 3140 0 0 0.3 0.3 {}
