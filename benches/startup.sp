@@ -76,16 +76,16 @@ foreach start 0 1
   meas tran second_valid when v(valid)=0.8 rise=2
   echo "preset $start: vboost $&vboost_end vgh $&vgh_before then $&vgh_end output cm $&output_cm"
 
-  * start-up time from the start of the supply ramp, the last entry into each band
+  * start-up time from the start of the supply ramp: the last entry of vboost into its band and
+  * of vgh into 10 mV of its end value. The output common mode is judged at the end only, because
+  * every phase gap of a conversion moves it out of its band for a moment.
   let vboost_error = abs(v(xdut.vboost) - 1.85)
   meas tran vboost_in when vboost_error=0.0555 cross=last
   let vgh_error = abs(v(xdut.vgh) - vgh_end)
   meas tran vgh_in when vgh_error=0.01 cross=last
-  let cm_error = abs((v(xdut.outp) + v(xdut.outn)) / 2 - 0.9)
-  meas tran cm_in when cm_error=0.05 cross=last
-  let rails_in = (vboost_in + vgh_in + abs(vboost_in - vgh_in)) / 2
-  let startup_us = 1e6 * (rails_in + cm_in + abs(rails_in - cm_in)) / 2
+  let startup_us = 1e6 * (vboost_in + vgh_in + abs(vboost_in - vgh_in)) / 2
   print startup_us
+
   * vgh must have settled, not only have risen
   let started = (abs(vboost_end - 1.85) lt 0.0555) and (vgh_end gt 0.9) and (vgh_end lt vboost_end - 0.05) and (abs(vgh_end - vgh_before) lt 0.005) and (abs(output_cm - 0.9) lt 0.05)
   print started
