@@ -31,7 +31,7 @@ Vok vdd_ok 0 pwl(0 0 0.99u 0 1u 1)
 .model sw_ls sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
-save v(vboost) v(vdd) v(xbo.fly_s) v(xbo.bot_s) v(xbo.fly_b) v(xbo.bot_b) v(xbo.gtr) v(xbo.gch) v(xbo.gtb) v(xbo.start) v(vgh)
+save v(vgh) v(ibo) v(pump) v(vboost) v(vcm) v(vdd) v(xbo.Nch_x) v(xbo.Ng_x) v(xbo.Ntr_x) v(xbo.above) v(xbo.bd1) v(xbo.bd2) v(xbo.bd3) v(xbo.bot_b) v(xbo.bot_s) v(xbo.ch_on) v(xbo.ck) v(xbo.db1) v(xbo.db10) v(xbo.db11) v(xbo.db12) v(xbo.db13) v(xbo.db14) v(xbo.db15) v(xbo.db16) v(xbo.db17) v(xbo.db2) v(xbo.db3) v(xbo.db4) v(xbo.db5) v(xbo.db6) v(xbo.db7) v(xbo.db8) v(xbo.db9) v(xbo.dt1) v(xbo.dt10) v(xbo.dt11) v(xbo.dt12) v(xbo.dt13) v(xbo.dt14) v(xbo.dt15) v(xbo.dt16) v(xbo.dt17) v(xbo.dt18) v(xbo.dt2) v(xbo.dt3) v(xbo.dt4) v(xbo.dt5) v(xbo.dt6) v(xbo.dt7) v(xbo.dt8) v(xbo.dt9) v(xbo.fb) v(xbo.fly_b) v(xbo.fly_s) v(xbo.gch) v(xbo.gd1) v(xbo.gd2) v(xbo.gtb) v(xbo.gtr) v(xbo.k_o1) v(xbo.k_o2) v(xbo.k_s) v(xbo.k_x1) v(xbo.k_x2) v(xbo.lift) v(xbo.lift_b) v(xbo.pump_b) v(xbo.start) v(xbo.start_b) v(xbo.tr_on)
 tran 0.1n 6u 0 0.5n
 
 * level and ripple over the last microsecond
@@ -56,18 +56,32 @@ else
 end
 echo "settle_us = $&settle_us"
 
-* largest voltage across any terminal pair of the pump devices
-let fly_s = v(xbo.fly_s)
-let fly_b = v(xbo.fly_b)
-let vb = v(vboost)
-let stress = abs(vb)
-foreach pair fly_s-v(xbo.bot_s) fly_s-vb fly_s-v(vdd) fly_s-v(xbo.gch) fly_s-v(xbo.gtr) fly_s fly_b-vb fly_b-v(vdd) fly_b-v(xbo.gch) fly_b-v(xbo.gtb) fly_b fly_b-v(xbo.bot_b) vb-v(xbo.gtr) vb-v(xbo.gch) vb-v(xbo.gtb) vb-v(vdd) vb-v(xbo.start)
-  let magnitude = abs($pair)
-  let stress = (stress + magnitude + abs(stress - magnitude)) / 2
+* largest voltage between any two terminals of any boost device, over the whole run. Every
+* device of the boost must stand in one of these lists, or its stress goes unchecked.
+set divider = ( v(xbo.dt1)-v(vboost) v(xbo.dt1) v(vboost) v(xbo.dt1)-v(xbo.dt2) v(xbo.dt2) v(xbo.dt2)-v(xbo.dt3) v(xbo.dt3) v(xbo.dt3)-v(xbo.dt4) v(xbo.dt4) v(xbo.dt4)-v(xbo.dt5) v(xbo.dt5) v(xbo.dt5)-v(xbo.dt6) v(xbo.dt6) v(xbo.dt6)-v(xbo.dt7) v(xbo.dt7) v(xbo.dt7)-v(xbo.dt8) v(xbo.dt8) v(xbo.dt8)-v(xbo.dt9) v(xbo.dt9) v(xbo.dt10)-v(xbo.dt9) v(xbo.dt10) v(xbo.dt10)-v(xbo.dt11) v(xbo.dt11) v(xbo.dt11)-v(xbo.dt12) v(xbo.dt12) v(xbo.dt12)-v(xbo.dt13) v(xbo.dt13) v(xbo.dt13)-v(xbo.dt14) v(xbo.dt14) v(xbo.dt14)-v(xbo.dt15) v(xbo.dt15) v(xbo.dt15)-v(xbo.dt16) v(xbo.dt16) v(xbo.dt16)-v(xbo.dt17) v(xbo.dt17) v(xbo.dt17)-v(xbo.dt18) v(xbo.dt18) v(xbo.dt18)-v(xbo.fb) v(xbo.fb) v(xbo.db1)-v(xbo.fb) v(xbo.db1) v(xbo.db1)-v(xbo.db2) v(xbo.db2) v(xbo.db2)-v(xbo.db3) v(xbo.db3) v(xbo.db3)-v(xbo.db4) v(xbo.db4) v(xbo.db4)-v(xbo.db5) v(xbo.db5) v(xbo.db5)-v(xbo.db6) v(xbo.db6) v(xbo.db6)-v(xbo.db7) v(xbo.db7) v(xbo.db7)-v(xbo.db8) v(xbo.db8) v(xbo.db8)-v(xbo.db9) v(xbo.db9) v(xbo.db10)-v(xbo.db9) v(xbo.db10) v(xbo.db10)-v(xbo.db11) v(xbo.db11) v(xbo.db11)-v(xbo.db12) v(xbo.db12) v(xbo.db12)-v(xbo.db13) v(xbo.db13) v(xbo.db13)-v(xbo.db14) v(xbo.db14) v(xbo.db14)-v(xbo.db15) v(xbo.db15) v(xbo.db15)-v(xbo.db16) v(xbo.db16) v(xbo.db16)-v(xbo.db17) v(xbo.db17) v(xbo.fb)-v(vboost) )
+set comparator = ( v(pump)-v(xbo.pump_b) v(pump)-v(vdd) v(xbo.pump_b)-v(vdd) v(pump) v(xbo.pump_b) v(xbo.ck)-v(xbo.pump_b) v(xbo.ck)-v(vdd) v(xbo.ck) v(xbo.ck)-v(xbo.k_s) v(xbo.k_s) v(xbo.k_s)-v(xbo.k_x1) v(xbo.k_s)-v(vcm) v(xbo.k_x1)-v(vcm) v(xbo.k_x1) v(vcm) v(xbo.fb)-v(xbo.k_s) v(xbo.fb)-v(xbo.k_x2) v(xbo.fb) v(xbo.k_s)-v(xbo.k_x2) v(xbo.k_x2) v(xbo.k_o1)-v(xbo.k_o2) v(xbo.k_o1)-v(xbo.k_x1) v(xbo.k_o1) v(xbo.k_o2)-v(xbo.k_x1) v(xbo.k_o2) v(xbo.k_o1)-v(xbo.k_x2) v(xbo.k_o2)-v(xbo.k_x2) v(xbo.k_o1)-v(vdd) v(xbo.k_o2)-v(vdd) v(xbo.ck)-v(xbo.k_o1) v(xbo.ck)-v(xbo.k_o2) v(xbo.ck)-v(xbo.k_x1) v(xbo.k_x1)-v(vdd) v(xbo.ck)-v(xbo.k_x2) v(xbo.k_x2)-v(vdd) )
+set gates = ( v(xbo.k_o1)-v(xbo.lift) v(xbo.k_o1)-v(vdd) v(xbo.lift)-v(vdd) v(xbo.k_o1) v(xbo.lift) v(xbo.above)-v(xbo.k_o2) v(xbo.above)-v(vdd) v(xbo.k_o2)-v(vdd) v(xbo.above) v(xbo.k_o2) v(xbo.lift)-v(xbo.lift_b) v(xbo.lift_b)-v(vdd) v(xbo.lift_b) v(xbo.Ntr_x)-v(xbo.lift_b) v(xbo.Ntr_x)-v(vdd) v(xbo.Ntr_x)-v(xbo.ch_on) v(xbo.Ntr_x)-v(xbo.tr_on) v(xbo.ch_on)-v(xbo.tr_on) v(xbo.ch_on)-v(vdd) v(xbo.tr_on)-v(vdd) v(xbo.lift_b)-v(xbo.tr_on) v(xbo.tr_on) v(xbo.ch_on) v(xbo.Nch_x)-v(xbo.lift) v(xbo.Nch_x)-v(vdd) v(xbo.Nch_x)-v(xbo.ch_on) v(xbo.Nch_x)-v(xbo.tr_on) v(xbo.ch_on)-v(xbo.lift) v(xbo.gtr)-v(xbo.tr_on) v(xbo.gtr)-v(vdd) v(xbo.gtr) v(xbo.ch_on)-v(xbo.gch) v(xbo.gch)-v(vdd) v(xbo.gch) )
+set plates = ( v(xbo.bd1)-v(xbo.tr_on) v(xbo.bd1)-v(vdd) v(xbo.tr_on)-v(vdd) v(xbo.bd1) v(xbo.tr_on) v(xbo.bd1)-v(xbo.bd2) v(xbo.bd2)-v(vdd) v(xbo.bd2) v(xbo.bd2)-v(xbo.bd3) v(xbo.bd3)-v(vdd) v(xbo.bd3) v(xbo.bd3)-v(xbo.bot_s) v(xbo.bot_s)-v(vdd) v(xbo.bot_s) v(xbo.gd1)-v(xbo.gtb) v(xbo.gd1)-v(vdd) v(xbo.gtb)-v(vdd) v(xbo.gd1) v(xbo.gtb) v(xbo.gd1)-v(xbo.gd2) v(xbo.gd2)-v(vdd) v(xbo.gd2) v(xbo.bot_b)-v(xbo.gd2) v(xbo.bot_b)-v(vdd) v(xbo.bot_b) )
+set start = ( v(xbo.start)-v(vboost) v(xbo.start)-v(vdd) v(vboost)-v(vdd) v(xbo.above)-v(xbo.start) v(xbo.above) v(xbo.start) v(xbo.start)-v(xbo.start_b) v(xbo.start_b)-v(vdd) v(xbo.start_b) v(xbo.gtb)-v(xbo.tr_on) v(xbo.gtb)-v(vdd) v(xbo.tr_on)-v(vdd) v(xbo.gtb)-v(xbo.start) v(xbo.Ng_x)-v(xbo.gtb) v(xbo.Ng_x)-v(xbo.tr_on) v(xbo.Ng_x) v(xbo.gtb) v(xbo.tr_on) v(xbo.Ng_x)-v(xbo.start) )
+set pump = ( v(ibo)-v(vdd) v(xbo.fly_s)-v(xbo.gch) v(xbo.fly_s)-v(vboost) v(xbo.fly_s)-v(vdd) v(xbo.gch)-v(vboost) v(xbo.gch)-v(vdd) v(vboost)-v(vdd) v(xbo.fly_s)-v(xbo.gtr) v(xbo.gtr)-v(vboost) v(xbo.bot_s)-v(xbo.fly_s) v(xbo.fly_b)-v(xbo.gch) v(xbo.fly_b)-v(vboost) v(xbo.fly_b)-v(vdd) v(xbo.fly_b)-v(xbo.gtb) v(xbo.gtb)-v(vboost) v(xbo.bot_b)-v(xbo.fly_b) v(vboost) )
+let max_stress_v = 0
+set worst_pair = none
+foreach pair $divider $comparator $gates $plates $start $pump
+  let stress = vecmax(abs($pair))
+  if stress gt max_stress_v
+    let max_stress_v = stress
+    set worst_pair = "$pair"
+  end
 end
-let stress_v = vecmax(stress)
-echo "stress_v = $&stress_v"
+echo "max_stress_v = $&max_stress_v"
+echo "largest stress across $worst_pair"
 meas tran fly_peak max v(xbo.fly_s)
 meas tran vboost_peak max v(vboost) from=1u to=6u
+
+* the 1.8 V devices are rated for 1.98 V, so a larger stress voids the run
+if max_stress_v gt 1.98
+  echo "boost: $worst_pair reaches $&max_stress_v V, above the 1.98 V rating"
+  quit 1
+end
 .endc
 .end
