@@ -35,7 +35,7 @@ Csn1 sumn1 vcm 0.5p
 Iinj 0 vgh1 dc 0 ac 1
 
 * node admittance with the loop open: this copy has no bias current, so its amplifier and
-* start-up device are off and the source sees the decoupling and driver load alone. The
+* start-up devices are off and the source sees the decoupling and driver load alone. The
 * amplifier output conductance is left out, which is small against the capacitance near the
 * crossover but makes the low-frequency loop gain unreliable, so it is not printed.
 Ib3 ib3 0 0

@@ -411,7 +411,7 @@ T {shifts to vboost} 1960 3065 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 3020 0 0 {name=Min L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 2990 0 1 {name=l254 sig_type=std_logic lab=pull}
 C {lab_pin.sym} 2280 3020 0 0 {name=l255 sig_type=std_logic lab=slew}
-C {lab_pin.sym} 2320 3050 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 3050 0 1 {name=l256 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 2320 3020 0 1 {name=l257 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 3020 0 0 {name=Mpu L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 2990 0 1 {name=l258 sig_type=std_logic lab=vboost}
@@ -419,4 +419,10 @@ C {lab_pin.sym} 2580 3020 0 0 {name=l259 sig_type=std_logic lab=pull}
 C {lab_pin.sym} 2620 3050 0 1 {name=l260 sig_type=std_logic lab=vgh}
 C {lab_pin.sym} 2620 3020 0 1 {name=l261 sig_type=std_logic lab=vboost}
 T {about 1 V/us into cdec} 2560 3065 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 3020 0 0 {name=Mon L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 2990 0 1 {name=l262 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 2880 3020 0 0 {name=l263 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 2920 3050 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 3020 0 1 {name=l265 sig_type=std_logic lab=vss}
+T {no lift without bias} 2860 3065 0 0 0.2 0.2 {}
 T {while vgh is far below its level the replica gate is off and nb sits near vdd. The comparator then turns Mpu on, which lifts vgh from vboost far faster than the amplifier can with its 5 uA tail, and releases it when nb comes within about 50 mV of na. Mpu is held off from vboost, not vdd, because vboost is above vdd at ss} 0 3140 0 0 0.3 0.3 {}
