@@ -44,6 +44,33 @@ Slow vgh start-up
    The error amplifier slews 60 pF with 5 uA, about 20 us. A kick device pulls vgh up while the
    replica is off, which cuts this to 5.6 us.
 
+vgh still rising at the end of the startup run
+   The kick device lifts vgh only to about nb - vt, near 1 V, and the amplifier can slew the rest
+   only once the pump has lifted vboost after reset. In the whole circuit vgh was therefore still
+   rising 7 us after the start of the supply ramp, at 1.42 V against 1.54 V at tt and at 0.99 V
+   against 1.62 V at ss_cold (startup in the .ci/run of 2026-12-21). A larger tail, switched in
+   while the replica gate was off, was tried first on a deck of bias, boost and bridge_bias. It
+   draws the slewing current from vboost twice, in the mirror diode and in the output, and at
+   ss_cold the run capacitor of the boost (about 40 uA) could not carry it once the start
+   capacitor had stopped, so vboost sagged to 1.77 V and vgh reached 1.32 V at 9 us. A comparator
+   now turns on a 4/0.5 um PMOS (Mpu) from vboost into vgh while nb stands more than about 50 mV
+   above na, which happens only while the replica gate is far below its level. vgh then follows
+   vboost up, and the amplifier settles only the last few millivolts. Mpu is driven by an inverter
+   on vboost, so it is fully off in regulation even at ss, where vboost is above vdd. Without bias
+   the comparator output floats, and in the unbiased copy of the loop bench it turned Mpu on with
+   103 uA into the forced node, so the bench printed a phase margin of 371 degrees at ss_cold.
+   Mon, in series with the inverter's pull-down and biased from nref, keeps Mpu off until the bias
+   is up.
+
+Boost start waits for vcm
+   The boost comparator cannot decide before vcm is above the threshold of its input pair, about
+   0.73 V at ss_cold, which the startup bench's board vcm (10 ohm into 100 nF) reaches about
+   2.2 us after the start of the ramp, so the pump idles until then. An lvt input pair let the
+   pump start at once, but at ff_cold it then skipped a pulse against the still rising vcm at
+   vboost = 1.70 V, even with the start latch held until vcm passed a standard threshold. The skip
+   released the start capacitor for good, and the run capacitor brought vboost into its band only
+   at 5.4 us instead of 4.1 us (deck of bias, boost and bridge_bias). The pair stays as it was.
+
 Boost
 -----
 
@@ -67,6 +94,19 @@ Flying node below ground
    device saw 2.25 V. The charge switch now closes before the plate falls, sized for the plate
    current. At ff_cold the charge switch's channel charge still lifts the node to 2.018 V, which
    stays open (see signoff/pending).
+
+Stress on every boost device
+   The boost bench first checked 18 node pairs around the pump and found 2.018 V at ff_cold. It
+   now checks every terminal pair of every boost device over the whole run, prints max_stress_v
+   and voids the run above 1.98 V, and every corner fails. During the first pump pulses, while
+   vboost is still far below vdd, the transfer switch pulls the flying node of a pump capacitor
+   down to vboost while its plate is held low by a weak pull-down, and the charge switch pulls it
+   back to vdd while the plate is held high. The plate is kicked past the rails until the driver's
+   junctions clamp it, so bot_b reaches 2.41 V at tt and 2.75 V at ff_cold. At ff_cold, where vdd
+   is 1.98 V, the comparator's inner nodes overshoot vdd by up to 0.34 V at the clock edge and
+   several logic outputs by a few tens of millivolts, which alone exceeds the rating. A larger
+   start capacitor (72 um instead of 60 um a side) shortened the boost settling at ss_cold only
+   from 3.53 to 3.14 us and left the stress as it was. No fix is made yet (see signoff/pending).
 
 Simulation cost of the whole circuit
    The first boost clocked two StrongARM comparators and its pump logic at every clk edge, and

@@ -116,3 +116,22 @@ Findings
      - major
      - cm1 and cm2 run continuously outside reset, in track and with enable low.
      - make logic: cm1, cm2 and the boost pump pulse keep running with enable low. A conversion after a disturbed CMFB node is not yet in the startup bench (signoff/pending).
+   * - R19
+     - Start-up from a supply ramp: once the pump starts after reset, the bridge_bias amplifier
+       slews the 60 pF on vgh with its 5 uA tail, so 7 us after the start of the ramp vgh is still
+       rising at tt, ss_hot and ss_cold (1.42 V against 1.54 V at tt) and the startup row fails.
+     - blocker
+     - A comparator in bridge_bias turns on a PMOS from vboost into vgh while nb stands more than
+       about 50 mV above na, that is while the replica gate is far below its level, so vgh
+       follows vboost up and the amplifier settles only the last millivolts. The startup run
+       ends at 6.2 us, before the third sampling instant, and prints the start-up time.
+     - startup (signoff sim signoff/azurite.toml startup --corner tt, ss_hot, ss_cold and ff_cold): started = 1 in both cases at every corner, start-up 3.16 to 5.54 us from the start of the ramp (5.54 us at ss_cold with the inputs at zero), vgh within 0.1 mV between its two settling windows. bridge_bias_loop: 82.3, 83.9, 78.3 and 82.0 degrees. bridge_bias_sweep: unchanged, R_replica/r 1.000 to 1.012 except 1.039 at ss_cold with 1.0 V input common mode. The startup run takes 8.1 to 10.9 minutes for its two cases, against 9.8 minutes at ss_cold and 11.8 minutes at tt for the 7 us run.
+   * - R20
+     - Device stress in the boost: the charge switch lifts the flying node to 2.018 V at ff_cold,
+       above the 1.98 V rating, and the boost bench checked only 18 node pairs around the pump.
+     - major
+     - The boost bench checks every terminal pair of every boost device over the whole run,
+       prints max_stress_v and voids the run above 1.98 V. The circuit is not fixed yet: the
+       pump plates are kicked past the rails during the first pulses, and at ff_cold logic and
+       comparator nodes overshoot vdd.
+     - boost (signoff sim signoff/azurite.toml boost --corner X, run.log): max_stress_v = 2.41, 2.11, 2.16 and 2.75 V at tt, ss_hot, ss_cold and ff_cold, so every run is voided. The same runs give vboost 1.852 to 1.856 V, ripple 6.1 to 6.9 mV and settling 1.73 to 3.53 us. Open in signoff/pending (budget:boost_stress, budget:boost_settling).

@@ -31,8 +31,10 @@ decisions at ±Vref/4 follow, and the sequencer adds the redundant decisions int
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
 loads, and the sequencer's RTL through d_cosim) in the run `signoff run signoff/azurite.toml`
-that `.ci/run` made in a fresh clone on 2026-12-21 with the design as committed. Nothing is drawn
-or extracted yet, and the real-number model does not exist yet, so the model rows are open.
+that `.ci/run` made in a fresh clone on 2026-12-21, except the bridge_bias_phase_margin and
+startup rows. Those come from `signoff sim signoff/azurite.toml BENCH --corner CORNER` after the
+slew assist was added to bridge_bias, and the other rows have not been rerun since. Nothing is
+drawn or extracted yet, and the real-number model does not exist yet, so the model rows are open.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -44,13 +46,25 @@ or extracted yet, and the real-number model does not exist yet, so the model row
 | ota_settling: multiply phase, from the gap's end state | 40 ns | 22.9 | 34.5 | 29.3 | 25.7 | met |
 | ota_gain: open-loop DC gain | 70 dB | 72.6 | 70.1 | 73.5 | 72.4 | met |
 | ota_phase_margin, ota_cm_phase_margin | 60 deg | 70.5, 86.1 | 71.4, 86.2 | 74.1, 82.3 | 70.4, 86.1 | met |
-| bridge_bias_phase_margin | 60 deg | 82.5 | 84.1 | 78.9 | 82.2 | met |
-| startup: rails, bias, CMFB and vgh settled 7 us after the ramp | 1 | 0 | 0 | 0 | 1 | open (vgh still rising) |
+| bridge_bias_phase_margin | 60 deg | 82.3 | 83.9 | 78.3 | 82.0 | met |
+| startup: rails, bias, CMFB and vgh settled 6.2 us after the ramp starts | 1 | 1 | 1 | 1 | 1 | met |
 | noise: input-referred, estimate from .noise plus kT/C | 400 uV | 284 | 253 | 247 | 239 | met |
 | power: frame average at 1.8 V and 27 C | 2 mW | 0.86 | 0.69 | 0.69 | 0.85 | met |
 | logic_reset: unknown sequencer outputs after reset (Icarus) | 0 | 0 | | | | met |
 | model_match, sndr, ft_untrimmed, ft_trimmed (model) | | | | | | model not built |
 | logic_bench, flow_violations, setup_slack, hold_slack | | | | | | not built |
+
+The startup bench ramps vdd, ibias and clk from zero in 1 µs and releases reset 100 ns later.
+Its start-up time runs from the start of the ramp until vboost is within 3 % of 1.85 V and vgh
+within 10 mV of its final level, and by the end of the run the output common mode is within
+50 mV of 0.9 V as well. The datasheet quotes 5.6 µs, which covers the slowest case.
+
+| Corner | inputs at zero | inputs, vcm and references up before the ramp |
+|---|---|---|
+| tt | 3.99 µs | 3.16 µs |
+| ss_hot | 3.80 µs | 3.35 µs |
+| ss_cold | 5.54 µs | 5.03 µs |
+| ff_cold | 4.45 µs | 3.60 µs |
 
 The whole-circuit runs exclude the sequencer's own power, which the flow will estimate. The
 datasheet, the layout rows and the model rows are not written yet, and `signoff/pending` lists
