@@ -102,11 +102,12 @@ Stress on every boost device
    vboost is still far below vdd, the transfer switch pulls the flying node of a pump capacitor
    down to vboost while its plate is held low by a weak pull-down, and the charge switch pulls it
    back to vdd while the plate is held high. The plate is kicked past the rails until the driver's
-   junctions clamp it, so bot_b reaches 2.41 V at tt and 2.75 V at ff_cold. At ff_cold, where vdd
-   is 1.98 V, the comparator's inner nodes overshoot vdd by up to 0.34 V at the clock edge and
-   several logic outputs by a few tens of millivolts, which alone exceeds the rating. A larger
-   start capacitor (72 um instead of 60 um a side) shortened the boost settling at ss_cold only
-   from 3.53 to 3.14 us and left the stress as it was. No fix is made yet (see signoff/pending).
+   junctions clamp it, so bot_b reaches 2.41 V at tt and 2.75 V at ff_cold. At the clock edge the
+   comparator's inner nodes (k_x1, k_x2) overshoot vdd by 0.32 V at tt (2.12 V) and 0.34 V at
+   ff_cold (2.32 V), and at ff_cold, where vdd is 1.98 V, several logic outputs overshoot vdd by a
+   few tens of millivolts as well. A larger start capacitor (72 um instead of 60 um a side)
+   shortened the boost settling at ss_cold only from 3.53 to 3.14 us and left the stress as it
+   was. No fix is made yet (see signoff/pending).
 
 Simulation cost of the whole circuit
    The first boost clocked two StrongARM comparators and its pump logic at every clk edge, and
