@@ -418,7 +418,7 @@ C {lab_pin.sym} 2620 2990 0 1 {name=l258 sig_type=std_logic lab=vboost}
 C {lab_pin.sym} 2580 3020 0 0 {name=l259 sig_type=std_logic lab=pull}
 C {lab_pin.sym} 2620 3050 0 1 {name=l260 sig_type=std_logic lab=vgh}
 C {lab_pin.sym} 2620 3020 0 1 {name=l261 sig_type=std_logic lab=vboost}
-T {about 1 V/us into cdec} 2560 3065 0 0 0.2 0.2 {}
+T {lifts cdec 0.6 V/us at ss_cold} 2560 3065 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 3020 0 0 {name=Mon L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 2990 0 1 {name=l262 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 2880 3020 0 0 {name=l263 sig_type=std_logic lab=nref}
