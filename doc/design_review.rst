@@ -171,6 +171,25 @@ Findings
        early and let no decision register (see the design failures). The strobe stays on the
        rising edge, and a later strobe must be made from the sequencer's own strobe flop.
      - comparator bench (doc/review_runs, schematic): at every corner no wrong decision for residues 170 mV or more from a threshold, at output common mode 0.81 and 1.02 V, read 7.7 ns after the strobe as the sequencer does and 3.7 ns after it. The worst resolve time is 1.09, 1.78, 1.38 and 0.70 ns at tt, ss_hot, ss_cold and ff_cold, and 1.26, 2.02, 1.92 and 0.80 ns at 1 mV from the trip point. Four 30 mV cases a corner go the other way, because the threshold follows the output common mode (see the design failures). A conversion of the whole circuit at tt with a falling-edge strobe decided all ten residues correctly.
+   * - R19
+     - Start-up from a supply ramp: once the pump starts after reset, the bridge_bias amplifier
+       slews the 60 pF on vgh with its 5 uA tail, so 7 us after the start of the ramp vgh is still
+       rising at tt, ss_hot and ss_cold (1.42 V against 1.54 V at tt) and the startup row fails.
+     - blocker
+     - A comparator in bridge_bias turns on a PMOS from vboost into vgh while nb stands more than
+       about 50 mV above na, that is while the replica gate is far below its level, so vgh
+       follows vboost up and the amplifier settles only the last millivolts. The startup run
+       ends at 6.2 us, before the third sampling instant, and prints the start-up time.
+     - startup (signoff sim signoff/azurite.toml startup --corner tt, ss_hot, ss_cold and ff_cold): started = 1 in both cases at every corner, start-up 3.16 to 5.54 us from the start of the ramp (5.54 us at ss_cold with the inputs at zero), vgh within 0.1 mV between its two settling windows. bridge_bias_loop: 82.3, 83.9, 78.3 and 82.0 degrees. bridge_bias_sweep: unchanged, R_replica/r 1.000 to 1.012 except 1.039 at ss_cold with 1.0 V input common mode. The startup run takes 8.1 to 10.9 minutes for its two cases, against 9.8 minutes at ss_cold and 11.8 minutes at tt for the 7 us run.
+   * - R20
+     - Device stress in the boost: the charge switch lifts the flying node to 2.018 V at ff_cold,
+       above the 1.98 V rating, and the boost bench checked only 18 node pairs around the pump.
+     - major
+     - The boost bench checks every terminal pair of every boost device over the whole run,
+       prints max_stress_v and voids the run above 1.98 V. The circuit is not fixed yet: the
+       pump plates are kicked past the rails during the first pulses, and at ff_cold logic and
+       comparator nodes overshoot vdd.
+     - boost (signoff sim signoff/azurite.toml boost --corner X, run.log): max_stress_v = 2.41, 2.11, 2.16 and 2.75 V at tt, ss_hot, ss_cold and ff_cold, so every run is voided. The same runs give vboost 1.852 to 1.856 V, ripple 6.1 to 6.9 mV and settling 1.73 to 3.53 us. Open in signoff/pending (budget:boost_stress, budget:boost_settling).
    * - R21
      - Each multiply phase missed 2V - D Vref by about 5 mV, so the codes stepped by 2 to 4 LSB
        across the decision thresholds and the 3 LSB rows had nothing left for mismatch.
