@@ -1,0 +1,7 @@
+.PHONY: layout
+
+layout: build/layout/sampler.gds
+
+build/layout/sampler.gds: layout/sampler.py build/netlists/sampler.spice
+	@mkdir -p build/layout
+	python3 layout/sampler.py build/netlists/sampler.spice build/layout
