@@ -251,10 +251,19 @@ class Builder:
         """Top-aligned at the row origin, top pad up, bottom pad down."""
         cell = cell or self.cell(name)
         pads = cell.components("metal1")
+        folded = not pads
+        if folded:
+            # the folded generator leaves its end contacts without metal
+            pads = cell.components("xpolycontact")
         low, high = min(pads, key=lambda p: p[1]), max(pads, key=lambda p: p[1])
         x -= cell.box[0]
         y = -high[3]
         r.items.append(("cell", cell, name, x, y))
+        if folded:
+            for pad in (low, high):
+                cx = x + (pad[0] + pad[2]) // 2
+                r.rect("metal1", cx - 25, y + pad[1] + 5, cx + 25, y + pad[3] - 5)
+                r.rect("viali", cx - 19, y + pad[1] + 17, cx + 19, y + pad[3] - 18)
         for pad, net, direction in ((high, top_net, "up"), (low, bottom_net, "down")):
             cx = x + (pad[0] + pad[2]) // 2
             cy = y + (pad[1] + pad[3]) // 2
@@ -297,6 +306,11 @@ def main():
         model = device["model"]
         if "res_high_po" in model:
             tag = {0.35: "0p35", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}[device["w"]]
+            if device["l"] > 60:
+                # the 100 um sense resistors are folded in five so that they fit the row. Magic
+                # extracts a fold 3.64 um shorter than its drawn segments, so the segments make it up.
+                return ("sky130_fd_pr__res_high_po_" + tag,
+                        "w %g l %.3f nx 5 snake 1 guard 0" % (device["w"], (device["l"] + 3.64) / 5))
             return ("sky130_fd_pr__res_high_po_" + tag, "w %g l %g nx 1 guard 0" % (device["w"], device["l"]))
         if "cap_mim" in model:
             return (model, "w %g l %g" % (device["w"], device["l"]))
@@ -335,10 +349,58 @@ def main():
         if port:
             lines.append("port make %d" % (index + 1))
     lines += ["select top cell", "cd %s" % os.path.abspath(outdir), "save sampler",
-              "gds write sampler.gds", 'puts "BOX [box values]"', "quit -noprompt"]
+              "gds write sampler.gds",
+              "flatten sampler_flat", "load sampler_flat", "select top cell",
+              "extract do local", "extract no resistance", "extract all",
+              "ext2spice lvs", "ext2spice hierarchy off", "ext2spice subcircuit top on", "ext2spice cthresh 0",
+              "ext2spice -o sampler_magic.spice",
+              'puts "BOX [box values]"', "quit -noprompt"]
     print(magic(lines, outdir, "sampler").strip().splitlines()[-1])
     if problems:
         raise SystemExit("%d wiring overlaps" % len(problems))
+    merge(os.path.join(outdir, "sampler_magic.spice"), os.path.join(outdir, "sampler_extracted.spice"))
+
+
+def merge(source, target):
+    """Magic's flat extraction with the parallel fingers of each device folded into one instance.
+
+    A finger count N becomes m=N and mult=N, which simulates like N fingers with one mismatch
+    draw and keeps each whole-circuit run near the schematic's device count.
+    """
+    text = open(source).read().replace("\n+", " ")
+    header = re.search(r"^\.subckt\s+\S+\s+(.*)$", text, re.M)
+    if not header:
+        raise SystemExit("no subcircuit in %s" % source)
+    groups = {}
+    others = []
+    for line in text.splitlines():
+        line = re.sub(r"[#/]", "_", line.split("$")[0].strip())
+        words = line.split()
+        if not words or words[0][0] not in "XC":
+            continue
+        if words[0][0] == "X" and "fet" in words[5]:
+            d, g, src, body, model = words[1:6]
+            params = dict(w.split("=") for w in words[6:])
+            if src < d:
+                d, src = src, d
+                params["ad"], params["as"] = params["as"], params["ad"]
+                params["pd"], params["ps"] = params["ps"], params["pd"]
+            key = (model, d, g, src, body, params["w"], params["l"])
+            group = groups.setdefault(key, [0, 0.0, 0.0, 0.0, 0.0])
+            group[0] += 1
+            for k, name in enumerate(("ad", "as", "pd", "ps")):
+                group[k + 1] += float(params[name])
+        else:
+            others.append(line)
+    lines = ["* sampler, extracted by Magic with parallel fingers merged", ".subckt sampler " + header.group(1)]
+    for k, (key, (count, ad, as_, pd, ps)) in enumerate(sorted(groups.items())):
+        model, d, g, src, body, w, l = key
+        lines.append("XM%d %s %s %s %s %s w=%s l=%s ad=%.4g as=%.4g pd=%.4g ps=%.4g mult=%d m=%d"
+                     % (k, d, g, src, body, model, w, l, ad / count, as_ / count, pd / count, ps / count,
+                        count, count))
+    lines += others + [".ends"]
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def magic(lines, outdir, tag):
@@ -488,19 +550,11 @@ def floorplan(b, dummy_resistor):
     plate_low, plate_high = plate[1], plate[3]
 
     # the cap block sits right of the spines, at a height where its tracks miss those of the left stack
-    cap_margins = {"caps": um(1.0)}
+    # the capacitor block sits above the left stack, its tracks running right to the spines
     spine_x = max(max(r.width for r in left_stack), max(t[4] for c in channels for t in c["tracks"])) + um(3.0)
-    order = spine_sequence(spined(channels + stack(cap_rows, cap_margins, 0)))
-    cap_x = spine_x + len(order) * SPINE_PITCH + um(4.0)
-    for r in cap_rows:
-        r.x = cap_x
-    for shift in range(0, um(200), 80):
-        trial = stack(cap_rows, cap_margins, shift)
-        if not clash(channels, trial, order, spine_x):
-            cap_channels = trial
-            break
-    else:
-        raise SystemExit("no height found for the capacitor block")
+    cap_x = 0
+    top = max(t[1] for t in channels[-1]["tracks"]) if channels[-1]["tracks"] else left_stack[-1].y + left_stack[-1].extent()[3]
+    cap_channels = stack(cap_rows, {"caps": um(1.0)}, top + um(6.0))
 
     shapes, instances, labels = [], [], []
     for r in left_stack + cap_rows:
@@ -509,7 +563,7 @@ def floorplan(b, dummy_resistor):
     nets = spined(all_channels)
     order = spine_sequence(nets)
     spine_at = {net: spine_x + k * SPINE_PITCH for k, net in enumerate(order)}
-    right_edge = cap_x + max(r.width for r in cap_rows) + um(2.0)
+    right_edge = max(r.width for r in cap_rows) + um(2.0)
 
     # vcm riser and guards between the capacitors, tied to the metal5 shield
     vcm_riser = cap_x + guards[0]
@@ -547,14 +601,16 @@ def floorplan(b, dummy_resistor):
 
     # ports and probed nets
     ports = ["vdd", "vss", "vboost", "vgh", "inp", "inn", "vcm", "sump", "sumn", "bs", "bt", "br",
-             "trim0", "trim1", "trim2", "trim3", "b2p", "b2n"]
-    for net in ports:
+             "trim0", "trim1", "trim2", "trim3"]
+    probed = ["a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n", "botp", "botn"] + [
+        "t%s%s%d" % (stage, side, bit) for stage in "12" for side in "pn" for bit in range(4)]
+    for net in ports + probed:
         found = [t for c in all_channels for t in c["tracks"] if t[0] == net]
         if not found:
             raise SystemExit("port %s has no track" % net)
         track = found[0]
         x = track[4] - 60 if net in ("sump", "sumn") else track[3] + 60
-        labels.append((net, "metal3", x, track[1], net not in ("b2p", "b2n")))
+        labels.append((net, "metal3", x, track[1], net in ports))
     return shapes, instances, labels
 
 
