@@ -36,6 +36,9 @@ GAP = 240
 SPINE_ORDER = ["inp", "inn", "bulk", "a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n"]
 CAP_NETS = ["vcm", "gbs", "gbs_b", "gbt", "gbt_b", "vdd", "vss"]
 
+# the two sides' bottom-plate, summing and bridge-output tracks are drawn equally long
+PAIRS = [("botp", "botn"), ("sump", "sumn"), ("b2p", "b2n")]
+
 
 def um(value):
     return int(round(value * UM))
@@ -506,8 +509,7 @@ def floorplan(b, dummy_resistor):
     crow.width = x + um(2.0)
 
     left_stack = [nrow, prow, rrow] + dnw_rows + [crow]
-    margins = {"resistors": um(3.0), "trim1": um(4.0), "bulk_cap": um(6.0)}
-    channels = stack(left_stack, margins, 0)
+    margins = {"resistors": (um(3.0), um(3.0)), "trim1": (um(4.0), um(4.0)), "bulk_cap": (um(6.0), um(6.0))}
 
     # sampling capacitors, common centroid under a vcm shield, with their bottom-plate switches
     cap_rows = []
@@ -515,18 +517,18 @@ def floorplan(b, dummy_resistor):
     x = um(4.0)
     x = b.tap(sw, x, "vss", "p", "down") + um(1.0)
     spans = [[um(3.5)]]
-    for side in "pn":
-        mos, origin = b.fingers(sw, "Mbs_" + side, x, "up", "down")
-        b.straps(sw, mos, origin + mos.strips[0][0], origin + mos.strips[-1][2], "gbs", "down")
-        x = origin + mos.diff[2] + um(2.0)
-        mos, origin = b.fingers(sw, "Mbt_" + side, x, "up", "down")
-        b.straps(sw, mos, origin + mos.strips[0][0], origin + mos.strips[-1][2], "gbt", "down")
-        x = origin + mos.diff[2] + um(2.0)
+    # mirrored about the pmos well so that both sides load their nets alike
+    for side, order in (("p", ("Mbs", "Mbt")), ("n", ("Mbt", "Mbs"))):
+        for switch in order:
+            mos, origin = b.fingers(sw, "%s_%s" % (switch, side), x, "up", "down")
+            gate = "gbs" if switch == "Mbs" else "gbt"
+            b.straps(sw, mos, origin + mos.strips[0][0], origin + mos.strips[-1][2], gate, "down")
+            x = origin + mos.diff[2] + um(2.0)
         if side == "p":
             start = x
             spans[-1] += [x - um(1.5), "p", "vss"]
             x = b.tap(sw, x + 400, "vdd", "n", "down") + 200
-            for name in ("Mbsp_p", "Mbtp_p", "Mbsp_n", "Mbtp_n"):
+            for name in ("Mbsp_p", "Mbtp_p", "Mbtp_n", "Mbsp_n"):
                 x = b.single(sw, name, x + 300, s_dir="down", d_dir="up")
             sw.wells.append((start, x + 300, "vdd"))
             spans.append([start + 150, x + 150, "n", "vdd"])
@@ -549,39 +551,54 @@ def floorplan(b, dummy_resistor):
     cap_rows = [sw, caps]
     plate_low, plate_high = plate[1], plate[3]
 
-    # the cap block sits right of the spines, at a height where its tracks miss those of the left stack
-    # the capacitor block sits above the left stack, its tracks running right to the spines
-    spine_x = max(max(r.width for r in left_stack), max(t[4] for c in channels for t in c["tracks"])) + um(3.0)
-    cap_x = 0
-    top = max(t[1] for t in channels[-1]["tracks"]) if channels[-1]["tracks"] else left_stack[-1].y + left_stack[-1].extent()[3]
-    cap_channels = stack(cap_rows, {"caps": um(1.0)}, top + um(6.0))
+    # nets shared with the capacitor block run on spines right of the left stack, the others on
+    # short metal4 jumpers between their own tracks
+    left = channels_of(left_stack)
+    upper = channels_of(cap_rows)
+    for channel in upper:
+        for track in channel["tracks"]:
+            if track["net"] == "vcm":
+                track["xs"].append(guards[0])
+    count = defaultdict(int)
+    for channel in left + upper:
+        for track in channel["tracks"]:
+            count[track["net"]] += 1
+    in_caps = {t["net"] for channel in upper for t in channel["tracks"]}
+    order = spine_sequence({n for n in in_caps if count[n] > 1})
+    width = max(max(r.width for r in left_stack), max(x for ch in left for t in ch["tracks"] for x in t["xs"]))
+    spine_x = width + um(3.0)
+    reach = {net: spine_x + k * SPINE_PITCH for k, net in enumerate(order)}
+    tab_x = [x for net, x, y, d, kind in crow.ends if kind == "metal4"]
+    jumpers = assign_jumpers(left, {n for n in count if count[n] > 1 and n not in in_caps}, tab_x, width)
+    reach.update(jumpers)
+    right_edge = max(r.width for r in cap_rows) + um(2.0)
+    for channel in left + upper:
+        extend_tracks(channel, reach, right_edge, {"sump", "sumn"})
+    place(left_stack, left, margins, 0)
+    top = max([t["y"] for t in left[-1]["tracks"]] + [crow.y + crow.extent()[3]])
+    place(cap_rows, upper, {"caps": (um(6.0), um(2.5))}, top + um(6.0))
 
     shapes, instances, labels = [], [], []
     for r in left_stack + cap_rows:
         emit(r, shapes, instances)
-    all_channels = channels + cap_channels
-    nets = spined(all_channels)
-    order = spine_sequence(nets)
-    spine_at = {net: spine_x + k * SPINE_PITCH for k, net in enumerate(order)}
-    right_edge = max(r.width for r in cap_rows) + um(2.0)
-
-    # vcm riser and guards between the capacitors, tied to the metal5 shield
-    vcm_riser = cap_x + guards[0]
-    for c in cap_channels:
-        for track in c["tracks"]:
-            if track[0] == "vcm":
-                track[2].append(vcm_riser)
-    wire(all_channels, shapes, spine_at, right_edge, {"sump", "sumn"})
+    all_channels = left + upper
+    wire(all_channels, shapes, reach)
+    cap_x = 0
+    vcm_riser = guards[0]
     cap_y = caps.y
-    low = min(t[1] for c in cap_channels for t in c["tracks"] if t[0] == "vcm")
+    low = min(t["y"] for c in upper for t in c["tracks"] if t["net"] == "vcm")
     for k, gx in enumerate(guards):
         x1, x2 = cap_x + gx - guard // 2, cap_x + gx + guard // 2
         bottom = low - 50 if k == 0 else cap_y + plate_low
         shapes.append(("metal4", x1, bottom, x2, cap_y + plate_high, "vcm"))
         shapes += via_shapes("via4", cap_x + gx, cap_y + (plate_low + plate_high) // 2, "vcm")
     shapes += via_shapes("via3", vcm_riser, low, "vcm")
+    # the bridge outputs cross above the other side's plates, so a vcm strip lies between them
+    strip = cap_y + plate_high + 120
+    shapes.append(("metal4", guards[0] - guard // 2, strip, guards[-1] + guard // 2, strip + 160, "vcm"))
     shield_low = sw.y + sw.extent()[1]
-    shapes.append(("metal5", cap_x, shield_low, cap_x + caps.width, cap_y + plate_high + um(1.0), "vcm"))
+    shield_high = max(t["y"] for t in upper[-1]["tracks"]) + um(1.0)
+    shapes.append(("metal5", cap_x, shield_low, cap_x + caps.width, shield_high, "vcm"))
 
     # wells
     for r in [prow, sw]:
@@ -605,12 +622,12 @@ def floorplan(b, dummy_resistor):
     probed = ["a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n", "botp", "botn"] + [
         "t%s%s%d" % (stage, side, bit) for stage in "12" for side in "pn" for bit in range(4)]
     for net in ports + probed:
-        found = [t for c in all_channels for t in c["tracks"] if t[0] == net]
+        found = [t for c in all_channels for t in c["tracks"] if t["net"] == net]
         if not found:
             raise SystemExit("port %s has no track" % net)
         track = found[0]
-        x = track[4] - 60 if net in ("sump", "sumn") else track[3] + 60
-        labels.append((net, "metal3", x, track[1], net in ports))
+        x = track["x2"] - 60 if net in ("sump", "sumn") else track["x1"] + 60
+        labels.append((net, "metal3", x, track["y"], net in ports))
     return shapes, instances, labels
 
 
@@ -618,52 +635,112 @@ def grow(box, d):
     return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
 
 
-def stack(rows, margins, y0):
-    """Places rows bottom to top with a channel of metal3 tracks below, between and above them."""
+def channels_of(rows):
+    """Tracks of the channels below, between and above the rows: the row below sends its up ends
+    to the lower half, the row above its down ends to the upper half, so stubs never cross."""
     channels = []
-    y = y0
     below = None
     for r in rows + [None]:
-        lower = [] if below is None else unique(e[0] for e in below.ends if e[3] == "up")
-        upper = [] if r is None else unique(e[0] for e in r.ends if e[3] == "down" and e[4] == "metal2")
-        landing = [] if r is None else unique(e[0] for e in r.ends if e[3] == "down" and e[4] == "metal4")
-        upper += [n for n in landing if n not in lower and n not in upper]
-        start = y + GAP if below is not None else y
-        tracks = []
-        for k, net in enumerate(lower + upper):
-            tracks.append([net, start + k * TRACK_PITCH, [], None, None, "lower" if k < len(lower) else "upper"])
-        top = (tracks[-1][1] if tracks else start) + GAP
-        channel = {"tracks": tracks, "below": below, "above": r}
-        channels.append(channel)
+        tracks, stubs = [], []
+
+        def track(net, half):
+            for t in tracks:
+                if t["net"] == net and t["half"] == half:
+                    return t
+            tracks.append({"net": net, "half": half, "xs": []})
+            return tracks[-1]
+
+        if below is not None:
+            for net, x, y, d, kind in below.ends:
+                if d == "up":
+                    t = track(net, "lower")
+                    t["xs"].append(below.x + x)
+                    stubs.append((net, below.x + x, below, y, t, kind))
+        lower = {t["net"] for t in tracks}
+        if r is not None:
+            for net, x, y, d, kind in r.ends:
+                if d == "down":
+                    half = "lower" if kind == "metal4" and net in lower else "upper"
+                    t = track(net, half)
+                    t["xs"].append(r.x + x)
+                    stubs.append((net, r.x + x, r, y, t, kind))
+        channels.append({"tracks": tracks, "stubs": stubs, "below": below, "above": r})
         if r is None:
             break
-        low, high = r.extent()[1], r.extent()[3]
-        r.y = top + margins.get(r.name, 0) - low
-        y = r.y + high + margins.get(r.name, 0)
         below = r
-    for channel in channels:
-        attach(channel)
     return channels
 
 
-def attach(channel):
-    """Ends of the row below go to the lower tracks, those of the row above to the upper ones."""
-    tracks = channel["tracks"]
-    channel["stubs"] = []
-    for r, direction in ((channel["below"], "up"), (channel["above"], "down")):
+def assign_jumpers(channels, nets, blocked, width):
+    """One metal4 column a net, near the middle of its stubs, never sharing a column with another
+    net over the same channels."""
+    used = defaultdict(list)
+    last = len(channels) - 1
+    for x in blocked:
+        for k in range(-2, 3):
+            used[x // 200 + k].append((last, last))
+    jumpers = {}
+    for net in sorted(nets):
+        found = [k for k, c in enumerate(channels) for t in c["tracks"] if t["net"] == net]
+        span = (min(found), max(found))
+        xs = sorted(x for c in channels for t in c["tracks"] if t["net"] == net for x in t["xs"])
+        want = xs[len(xs) // 2] // 200
+        for step in range(0, width // 200):
+            choices = [want + step, want - step] if step else [want]
+            free = [slot for slot in choices if 1 <= slot <= width // 200 and
+                    all(a > span[1] + 1 or b < span[0] - 1 for a, b in used[slot])]
+            if free:
+                used[free[0]].append(span)
+                jumpers[net] = free[0] * 200
+                break
+        else:
+            raise SystemExit("no jumper column for %s" % net)
+    return jumpers
+
+
+def extend_tracks(channel, reach, right_edge, to_right):
+    spread = {}
+    for t in channel["tracks"]:
+        xs = t["xs"] + ([reach[t["net"]]] if t["net"] in reach else [])
+        t["x1"], t["x2"] = min(xs), max(xs)
+        if t["net"] in to_right:
+            t["x2"] = right_edge
+        spread.setdefault(t["net"], []).append(t)
+    for a, b in PAIRS:
+        if a in spread and b in spread:
+            group = spread[a] + spread[b]
+            x1, x2 = min(t["x1"] for t in group), max(t["x2"] for t in group)
+            for t in group:
+                t["x1"], t["x2"] = x1, x2
+
+
+def place(rows, channels, margins, y0):
+    """Packs each half of every channel into as few tracks as the spans allow, then stacks the
+    rows bottom to top."""
+    y = y0
+    for k, channel in enumerate(channels):
+        start = y + GAP if k else y
+        slot = 0
+        for half in ("lower", "upper"):
+            ends = []
+            for t in sorted((t for t in channel["tracks"] if t["half"] == half), key=lambda t: t["x1"]):
+                for index, end in enumerate(ends):
+                    if end + um(1.0) < t["x1"]:
+                        ends[index] = t["x2"]
+                        t["y"] = start + (slot + index) * TRACK_PITCH
+                        break
+                else:
+                    ends.append(t["x2"])
+                    t["y"] = start + (slot + len(ends) - 1) * TRACK_PITCH
+            slot += len(ends)
+        top = start + max(slot - 1, 0) * TRACK_PITCH + GAP
+        r = channel["above"]
         if r is None:
-            continue
-        for net, x, y, d, kind in r.ends:
-            if d != direction:
-                continue
-            half = "lower" if direction == "up" or kind == "metal4" else "upper"
-            match = [t for t in tracks if t[0] == net and (t[5] == half or kind == "metal4")]
-            track = match[0]
-            track[2].append(r.x + x)
-            channel["stubs"].append((net, r.x + x, r.y + y, track[1], kind))
-    for track in tracks:
-        track[3] = min(track[2])
-        track[4] = max(track[2])
+            break
+        low, high = r.extent()[1], r.extent()[3]
+        below, above = margins.get(r.name, (0, 0))
+        r.y = top + below - low
+        y = r.y + high + above
 
 
 def unique(values):
@@ -674,34 +751,11 @@ def unique(values):
     return seen
 
 
-def spined(channels):
-    count = defaultdict(int)
-    for c in channels:
-        for track in c["tracks"]:
-            count[track[0]] += 1
-    return {net for net, n in count.items() if n > 1}
-
-
 def spine_sequence(nets):
     first = [n for n in SPINE_ORDER if n in nets]
     last = [n for n in CAP_NETS if n in nets]
     middle = sorted(n for n in nets if n not in first and n not in last)
     return first + middle + last
-
-
-def clash(left, right, order, spine_x):
-    spine_at = {net: spine_x + k * SPINE_PITCH for k, net in enumerate(order)}
-    spans = []
-    for c in left + right:
-        for net, y, xs, x1, x2, _ in c["tracks"]:
-            if net in spine_at:
-                x1, x2 = min(x1, spine_at[net]), max(x2, spine_at[net])
-            spans.append((net, y, x1, x2))
-    for i, a in enumerate(spans):
-        for b in spans[i + 1:]:
-            if a[0] != b[0] and abs(a[1] - b[1]) < TRACK_PITCH and a[2] <= b[3] + 200 and b[2] <= a[3] + 200:
-                return True
-    return False
 
 
 def via_shapes(kind, x, y, net):
@@ -722,29 +776,27 @@ def emit(r, shapes, instances):
             shapes.extend(via_shapes(item[1], r.x + item[2], r.y + item[3], item[4]))
 
 
-def wire(channels, shapes, spine_at, right_edge, to_right):
-    spans = defaultdict(list)
+def wire(channels, shapes, reach):
+    columns = defaultdict(list)
     for c in channels:
-        for net, x, y, ty, kind in c["stubs"]:
+        for net, x, r, y, t, kind in c["stubs"]:
+            y = r.y + y
             if kind == "metal4":
-                shapes.append(("metal4", x - 60, min(y, ty), x + 60, max(y, ty), net))
-                shapes.extend(via_shapes("via3", x, ty, net))
+                shapes.append(("metal4", x - 60, min(y, t["y"]), x + 60, max(y, t["y"]), net))
+                shapes.extend(via_shapes("via3", x, t["y"], net))
             else:
-                shapes.append(("metal2", x - STUB // 2, min(y, ty), x + STUB // 2, max(y, ty), net))
-                shapes.extend(via_shapes("via2", x, ty, net))
-        for track in c["tracks"]:
-            net, y, xs = track[:3]
-            x1, x2 = min(xs), max(xs)
-            if net in spine_at:
-                x1, x2 = min(x1, spine_at[net]), max(x2, spine_at[net])
-                shapes.extend(via_shapes("via3", spine_at[net], y, net))
-                spans[net].append(y)
-            if net in to_right:
-                x2 = right_edge
-            track[3], track[4] = x1, x2
-            shapes.append(("metal3", x1 - 40, y - TRACK // 2, x2 + 40, y + TRACK // 2, net))
-    for net, ys in spans.items():
-        shapes.append(("metal4", spine_at[net] - SPINE // 2, min(ys) - 45, spine_at[net] + SPINE // 2, max(ys) + 45, net))
+                shapes.append(("metal2", x - STUB // 2, min(y, t["y"]), x + STUB // 2, max(y, t["y"]), net))
+                shapes.extend(via_shapes("via2", x, t["y"], net))
+        for t in c["tracks"]:
+            net, y = t["net"], t["y"]
+            shapes.append(("metal3", t["x1"] - 40, y - TRACK // 2, t["x2"] + 40, y + TRACK // 2, net))
+            if net in reach:
+                shapes.extend(via_shapes("via3", reach[net], y, net))
+                columns[net].append(y)
+    for net, ys in columns.items():
+        if len(ys) > 1:
+            x = reach[net]
+            shapes.append(("metal4", x - SPINE // 2, min(ys) - 45, x + SPINE // 2, max(ys) + 45, net))
 
 
 def check(shapes):
