@@ -119,7 +119,37 @@ def rig(index, code, cm, bias, lines):
                  % (tag, bias, tag, tag, tag, tag, tag, tag, tag, tag))
 
 
-def deck(rigs, vdd, temp, with_boost, data):
+def fixture(text, path):
+    """An xschem netlist of a neighbouring block as a subcircuit, for a configuration that signs
+    off only the sampler."""
+    body = []
+    for line in text.splitlines():
+        if line.startswith("**.subckt ") or line.startswith("**.ends"):
+            body.append(line[2:])
+        elif line.strip().lower() != ".end":
+            body.append(line)
+    if sum(line.startswith(".subckt ") for line in body) != 1 or sum(line == ".ends" for line in body) != 1:
+        raise BenchError("%s is not the netlist of one block" % path)
+    return "\n".join(body) + "\n"
+
+
+def fixtures(paths, folder):
+    """Writes the given block netlists as subcircuits and returns the file to include, if any."""
+    if not paths:
+        return None
+    texts = []
+    for path in paths:
+        if not os.path.isfile(path):
+            raise BenchError("no fixture netlist %s" % path)
+        with open(path) as handle:
+            texts.append(fixture(handle.read(), path))
+    target = os.path.join(folder, "fixtures.spice")
+    with open(target, "w") as handle:
+        handle.write("".join(texts))
+    return target
+
+
+def deck(rigs, vdd, temp, with_boost, data, extra=None):
     """rigs: list of (code, cm, bias) where bias names the bridge_bias instance that feeds the rig."""
     period = 1 / TONE_HZ
     start = SETTLE_PERIODS * period
@@ -129,6 +159,8 @@ def deck(rigs, vdd, temp, with_boost, data):
         ".include %s" % os.environ["SIGNOFF_HEADER"],
         ".include %s" % os.environ["SIGNOFF_NETLIST"],
     ]
+    if extra:
+        lines.append(".include %s" % extra)
     if vdd is not None:
         lines += [".temp %g" % temp, ".param vdd=%g" % vdd]
     lines += [
@@ -182,10 +214,10 @@ def deck(rigs, vdd, temp, with_boost, data):
     return "\n".join(lines) + "\n", start
 
 
-def simulate(name, rigs, vdd, temp, with_boost):
+def simulate(name, rigs, vdd, temp, with_boost, extra=None):
     folder = os.environ["SIGNOFF_DIR"]
     data = os.path.join(folder, name + ".dat")
-    text, start = deck(rigs, vdd, temp, with_boost, data)
+    text, start = deck(rigs, vdd, temp, with_boost, data, extra)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -217,18 +249,21 @@ def main():
         if not os.environ.get(key):
             raise BenchError("%s is not set" % key)
 
+    # block netlists named on the command line stand in for cells the configuration does not hold
+    extra = fixtures([os.path.abspath(path) for path in sys.argv[1:]], os.environ["SIGNOFF_DIR"])
     runs = []
 
     def evaluate(codes):
         runs.append(codes)
         rigs = [(code, 0.9, "0") for code in codes]
-        values = simulate("search%d" % len(runs), rigs, SEARCH_VDD, SEARCH_TEMP, with_boost=False)
+        values = simulate("search%d" % len(runs), rigs, SEARCH_VDD, SEARCH_TEMP, with_boost=False, extra=extra)
         return {code: decibel(value) for code, value in zip(codes, values)}
 
     best, known = search(evaluate)
 
     # each common mode gets its own bridge_bias, which senses it
-    final = simulate("measure", [(best, 0.9, "0"), (best, 0.8, "1"), (best, 1.0, "2")], None, None, with_boost=True)
+    final = simulate("measure", [(best, 0.9, "0"), (best, 0.8, "1"), (best, 1.0, "2")], None, None, with_boost=True,
+                     extra=extra)
     ratio = final[0]
     print("trim_code = %d" % unsigned(best))
     print("ft_search_db = %.2f" % known[best])

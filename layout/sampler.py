@@ -590,7 +590,7 @@ def floorplan(b, dummy_resistor):
     for k, gx in enumerate(guards):
         x1, x2 = cap_x + gx - guard // 2, cap_x + gx + guard // 2
         bottom = low - 50 if k == 0 else cap_y + plate_low
-        shapes.append(("metal4", x1, bottom, x2, cap_y + plate_high, "vcm"))
+        shapes.append(("metal4", x1, bottom, x2, cap_y + plate_high + 280, "vcm"))
         shapes += via_shapes("via4", cap_x + gx, cap_y + (plate_low + plate_high) // 2, "vcm")
     shapes += via_shapes("via3", vcm_riser, low, "vcm")
     # the bridge outputs cross above the other side's plates, so a vcm strip lies between them

@@ -122,3 +122,21 @@ def test_script_fails_when_ngspice_fails(tmp_path):
     assert run.returncode != 0
     assert "feedthrough:" in run.stderr
     assert " = " not in run.stdout
+
+
+def test_fixture_becomes_one_subcircuit():
+    text = "** sch_path: x.sch\n**.subckt block a b\nR1 a b 1k\n**.ends\n.end\n"
+    body = ft.fixture(text, "block.spice")
+    assert body.splitlines()[1] == ".subckt block a b"
+    assert body.splitlines()[-1] == ".ends"
+    assert ".end\n" not in body.replace(".ends\n", "")
+
+
+def test_fixture_without_subcircuit_fails():
+    with pytest.raises(ft.BenchError, match="one block"):
+        ft.fixture("R1 a b 1k\n.end\n", "block.spice")
+
+
+def test_missing_fixture_fails(tmp_path):
+    with pytest.raises(ft.BenchError, match="no fixture"):
+        ft.fixtures([os.path.join(CASES, "absent.spice")], str(tmp_path))
