@@ -95,6 +95,40 @@ Simulation cost of the whole circuit
    bypass cut the iterations by 3 % and gave wrong codes at looser tolerances, and Gear
    integration took 15 % more iterations. The row stays open in signoff/pending.
 
+Sampler layout
+--------------
+
+R_2 below the shortest resistor
+   The schematic's R_2 of 5.73/0.50 um failed DRC (P+ poly.1a) because the generator draws the
+   resistor body 0.16 um shorter than L, and 0.34 um is under the 0.35 um minimum. R_2 is now
+   0.51 um long in the schematic and the layout.
+
+Folded R_b extracted short
+   R_b folded into five 20 um segments extracted as 96.36 um and failed LVS against 100 um. Each
+   segment is drawn 20.73 um long.
+
+Floating vcm strip
+   The vcm strip above the capacitors stopped 0.6 um short of the guards and floated. Its node
+   reached only capacitors, the operating point was singular, and feedthrough_27c read -5.6 to
+   -10.5 dB in the first sign-off run of the sampler. The guards now run into the strip, and the
+   layout script stops on any node that only capacitors reach.
+
+Bottom-plate tracks beside the capacitors
+   With botp and botn 1 um below the capacitor row, Magic extracted 0.23 fF from b2p into botn
+   (0.15 fF with a vcm strip above the row), against 0.1 fF. The channel now sits 6 um below the
+   plates and no such capacitance is extracted.
+
+One transistor per finger
+   Magic's extraction holds one transistor per finger, 558 against 133 instances in the
+   schematic, and the feedthrough bench took 5 CPU-minutes a corner on it. The layout script
+   folds parallel fingers into one instance with m and mult, 107 transistors, and the bench takes
+   1.5 minutes.
+
+Resistor fault not simulated
+   The first planted layout fault drew a bridge segment from the dummy resistor's cell. LVS
+   compares resistor sizes, so signoff refused the extracted netlist and simulated nothing, which
+   is no catch. The fault now exchanges two net labels, which LVS cannot see.
+
 OTA and mdac
 ------------
 

@@ -82,7 +82,7 @@ Findings
      - major
      - Feedthrough budget split into -75 dB resistive and -66 dB capacitive; Cs under a vcm
        shield in the layout.
-     - feedthrough bench at tt prints the parts of the residue: -66.60 dB in phase and -76.58 dB in quadrature. The layout rule waits for the drawn sampler.
+     - feedthrough bench at tt prints the parts of the residue: -66.60 dB in phase and -76.58 dB in quadrature. On the extracted layout (signoff run signoff/sampler.toml): the coupling bench finds no capacitance from an input-side net into botp, botn, sump or sumn, and feedthrough_27c at tt is -65.87 dB, -66.15 dB in phase and -77.88 dB in quadrature.
    * - R11
      - The CI run was never totalled and exceeded two hours on two cores.
      - major

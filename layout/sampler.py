@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
-"""Draws the sampler core with the kit's Magic device generators.
-
-usage: sampler.py NETLIST OUTDIR [PATCHED_ROWS]
-"""
+"""usage: sampler.py NETLIST OUTDIR"""
 import os
 import re
 import subprocess
 import sys
 from collections import defaultdict
 
+# magic internal units a micron
 UM = 200
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
 
@@ -32,7 +30,7 @@ SPINE = 100
 SPINE_PITCH = 200
 GAP = 240
 
-# spines from left to right: input side first, summing side last
+# spines from left to right, the bridge outputs first
 SPINE_ORDER = ["inp", "inn", "bulk", "a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n"]
 CAP_NETS = ["vcm", "gbs", "gbs_b", "gbt", "gbt_b", "vdd", "vss"]
 
@@ -305,7 +303,7 @@ def main():
     cells_dir = os.path.abspath(os.path.join(outdir, "cells"))
     os.makedirs(cells_dir, exist_ok=True)
 
-    def key(device, nf=None):
+    def key(device):
         model = device["model"]
         if "res_high_po" in model:
             tag = {0.35: "0p35", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}[device["w"]]
@@ -395,6 +393,16 @@ def merge(source, target):
                 group[k + 1] += float(params[name])
         else:
             others.append(line)
+    # a node that only capacitors reach leaves the operating point singular
+    wired = set(header.group(1).split())
+    for model, d, g, src, body, w, l in groups:
+        wired.update((d, g, src, body))
+    for line in others:
+        if line.startswith("X"):
+            wired.update(word for word in line.split()[1:] if "=" not in word)
+    floating = sorted({n for line in others if line.startswith("C") for n in line.split()[1:3]} - wired)
+    if floating:
+        raise SystemExit("nodes reached only by capacitors: %s" % " ".join(floating[:10]))
     lines = ["* sampler, extracted by Magic with parallel fingers merged", ".subckt sampler " + header.group(1)]
     for k, (key, (count, ad, as_, pd, ps)) in enumerate(sorted(groups.items())):
         model, d, g, src, body, w, l = key
@@ -583,22 +591,21 @@ def floorplan(b, dummy_resistor):
         emit(r, shapes, instances)
     all_channels = left + upper
     wire(all_channels, shapes, reach)
-    cap_x = 0
     vcm_riser = guards[0]
     cap_y = caps.y
     low = min(t["y"] for c in upper for t in c["tracks"] if t["net"] == "vcm")
     for k, gx in enumerate(guards):
-        x1, x2 = cap_x + gx - guard // 2, cap_x + gx + guard // 2
+        x1, x2 = gx - guard // 2, gx + guard // 2
         bottom = low - 50 if k == 0 else cap_y + plate_low
         shapes.append(("metal4", x1, bottom, x2, cap_y + plate_high + 280, "vcm"))
-        shapes += via_shapes("via4", cap_x + gx, cap_y + (plate_low + plate_high) // 2, "vcm")
+        shapes += via_shapes("via4", gx, cap_y + (plate_low + plate_high) // 2, "vcm")
     shapes += via_shapes("via3", vcm_riser, low, "vcm")
     # the bridge outputs cross above the other side's plates, so a vcm strip lies between them
     strip = cap_y + plate_high + 120
     shapes.append(("metal4", guards[0] - guard // 2, strip, guards[-1] + guard // 2, strip + 160, "vcm"))
     shield_low = sw.y + sw.extent()[1]
     shield_high = max(t["y"] for t in upper[-1]["tracks"]) + um(1.0)
-    shapes.append(("metal5", cap_x, shield_low, cap_x + caps.width, shield_high, "vcm"))
+    shapes.append(("metal5", 0, shield_low, caps.width, shield_high, "vcm"))
 
     # wells
     for r in [prow, sw]:
@@ -741,14 +748,6 @@ def place(rows, channels, margins, y0):
         below, above = margins.get(r.name, (0, 0))
         r.y = top + below - low
         y = r.y + high + above
-
-
-def unique(values):
-    seen = []
-    for value in values:
-        if value not in seen:
-            seen.append(value)
-    return seen
 
 
 def spine_sequence(nets):

@@ -1,0 +1,176 @@
+Sampler layout
+==============
+
+The sampler core is drawn in Magic by ``layout/sampler.py``. The script reads the sampler's
+netlist from xschem, has the kit's device generators draw every transistor, res_high_po
+resistor and cap_mim_m3_1 capacitor, places them and draws all wiring between them. ``make
+layout`` writes ``build/layout/sampler.gds`` and the extracted netlist
+``build/layout/sampler_extracted.spice``, and ``make picture`` renders the figure below from the
+GDS with KLayout. Neither the GDS nor the extracted netlist is committed.
+
+.. image:: sampler_layout.png
+   :width: 60 %
+
+The cell measures 160.2 by 292.6 um (46,874 um\ :sup:`2`). It is signed off on its own in
+``signoff/sampler.toml`` and is simulated from its extracted netlist wherever
+``signoff/azurite.toml`` uses the sampler.
+
+Floorplan
+---------
+
+The blocks are stacked in rows, each with a routing channel below and above it. From the bottom:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Row
+     - Contents
+   * - Driver nfets
+     - the nfets of the bs, bt, br and trim drivers, with a substrate tap bar on vss
+   * - Driver pfets
+     - the pfets in three n-wells by body net (vdd, vboost, vgh), each with its own tap bar;
+       the vdd well also holds the four small pfet halves of the cross gates
+   * - Resistors
+     - R_b folded in five, R_iso and R_2, then the r segments of bridge 1 and of bridge 2, each
+       array between two dummy resistors on vss
+   * - Deep n-well
+     - four switch rows in one deep n-well: trim switches of bridge 1, cross gates of bridge 1,
+       trim switches of bridge 2, cross gates of bridge 2. The p-well inside is the body net
+       bulk, tapped by a bar above each row; the n-well ring is tied to vdd.
+   * - C_bulk
+     - the 1 pF body capacitor, bulk to vss
+   * - Bottom-plate switches
+     - Mbs and Mbt of both sides, mirrored about the vdd well that holds the pfet halves
+   * - Capacitors
+     - the four 300 fF units of Cs under the metal5 shield on vcm
+
+Every device terminal leaves on metal2 to a metal3 track in the channel next to its row. A row
+sends its upward terminals to the lower half of the channel above and its downward terminals
+to the upper half of the channel below, so no two stubs cross. Tracks whose spans do not
+overlap share a height. The tracks of a net in different channels are joined by one metal4
+column near the middle of its terminals. Nets that also reach the capacitor block (vdd, vss,
+vcm, the switch gates and the bridge outputs b2p and b2n) run on metal4 spines along the right
+edge. Ports are labelled on metal3 in the signal order of the schematic.
+
+The capacitor block is kept away from the input side. Its upper channel, which carries b2p and
+b2n, is covered by the metal5 shield, and a metal4 strip on vcm runs between those tracks and
+the plates. The channel with botp and botn lies 6 um below the plates. At first it sat 1 um
+below them, which coupled b2p into botn by 0.15 fF.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Structure
+     - Arrangement
+   * - Cross gates
+     - the 27 units of 2/0.15 um of each arm alternate p and n side in one row per bridge
+       (interdigitated), with one dummy unit at each end whose terminals are all on bulk
+   * - Trim switches
+     - each segment (1, 2, 5 and 10 units) alternates p and n units under one gate strap;
+       a dummy unit ends each row
+   * - Bridge resistors
+     - the p and n resistor of each segment stand side by side, from the 8 LSB branch to the
+       1 LSB branch with the main segment in the middle, between dummy resistors of 1.41/7.2 um
+   * - Cs
+     - common centroid in one row, Cs1_p, Cs1_n, Cs2_n, Cs2_p, with metal4 vcm guards between
+       and beside the units, all under the metal5 vcm shield
+   * - Switch bodies
+     - every bridge and trim nfet in one deep n-well, on the body net bulk
+   * - Bottom-plate switches
+     - mirrored, so that botp and botn, and sump and sumn, carry equal wiring (106.0 and
+       105.3 fF, 19.2 and 18.9 fF)
+
+Extraction
+----------
+
+The script extracts the flattened layout with Magic, capacitance only, and folds the parallel
+fingers of each device into one instance with m and mult equal to the finger count. Magic's
+593 devices (558 transistors, one per finger) become 142 instances, 107 of them transistors,
+against 133 in the schematic. The feedthrough bench took 5 minutes a corner on the unfolded
+netlist and 1.5 minutes on the folded one. ``signoff`` matches this netlist against the schematic
+and checks that it holds Magic's own capacitance, then simulates it.
+
+The extracted netlist keeps the schematic's net names for the ports and for the labelled inner
+nets (a1p to b2n, the t nodes of both trim arrays, botp and botn), which the benches probe.
+
+Figures
+-------
+
+All figures are from the extracted layout in ``signoff run signoff/sampler.toml`` of
+2026-12-21, in which DRC (Magic and KLayout), LVS, the planted layout fault and every row
+passed.
+
+.. list-table:: feedthrough_27c, hold mode, 200 MHz, 1 Vppd, after trim at 1.8 V and 27 C
+   :header-rows: 1
+
+   * - Corner (at 27 C)
+     - Trim code
+     - Untrimmed
+     - Trimmed
+     - In phase
+     - Quadrature
+     - Limit
+   * - tt
+     - 14
+     - -63.31 dB
+     - -65.87 dB
+     - -66.15 dB
+     - -77.88 dB
+     - -60 dB
+   * - ss (ss_hot, ss_cold)
+     - 14
+     - -61.22 dB
+     - -66.14 dB
+     - -66.59 dB
+     - -76.23 dB
+     - -60 dB
+   * - ff_cold
+     - 15
+     - -64.56 dB
+     - -65.89 dB
+     - -66.84 dB
+     - -72.93 dB
+     - -60 dB
+
+The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the same case.
+
+.. list-table:: Extracted wiring capacitance
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - all wiring capacitance (sampler.wiring_fF)
+     - 3,914 fF
+   * - largest coupling from inp, inn, a1p to b2n or a t node into botp, botn, sump or sumn
+       (coupling bench)
+     - no capacitor extracted, 0 fF (limit 0.1 fF)
+   * - b2p to botp and b2n to botn, in parallel with Cs
+     - 27.45 fF each
+   * - total on inp, inn
+     - 13.5, 14.0 fF
+   * - total on a1p, a1n, b1p, b1n
+     - 152.0, 155.1, 128.3, 126.8 fF
+   * - total on a2p, a2n, b2p, b2n
+     - 150.3, 150.0, 230.0, 236.9 fF
+
+The coupling bench (``benches/coupling.py``) reads the extracted netlist and prints every
+capacitance from an input-side net into the bottom-plate and summing nets. Magic extracts none
+of them, because no input-side wire comes within its coupling range of those nets. The pairs
+b2p to botp and b2n to botn are the fringe of Cs itself and are left out of the limit.
+
+Differences from the schematic
+------------------------------
+
+R_2 is 0.51 um long instead of 0.50 um, because the generator draws the resistor body 0.16 um
+shorter than L and 0.34 um is below the 0.35 um minimum. The schematic follows, and the change
+is under 1 ohm. The wire estimates (Cw_*) are gone from the schematic, since every
+simulation of the sampler now uses the extracted netlist. R_b is folded into five segments of
+20.73 um, because Magic extracts a fold 3.64 um shorter than its drawn segments.
+
+The planted layout fault (``tests/faults/swapped_bridge_labels.patch``) exchanges the labels of
+a2p and b2p. LVS still passes, and feedthrough_27c catches it at every corner.

@@ -31,8 +31,11 @@ decisions at ±Vref/4 follow, and the sequencer adds the redundant decisions int
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire
 loads, and the sequencer's RTL through d_cosim) in the run `signoff run signoff/azurite.toml`
-that `.ci/run` made in a fresh clone on 2026-12-21 with the design as committed. Nothing is drawn
-or extracted yet, and the real-number model does not exist yet, so the model rows are open.
+that `.ci/run` made in a fresh clone on 2026-12-21, before the sampler was drawn. The sampler
+core has since been drawn in Magic and is simulated from its extracted netlist in both
+configurations. Its own sign-off (`signoff/sampler.toml`) and figures are in `doc/layout.rst`.
+The whole-circuit rows below have not been run again on the extracted sampler. The real-number
+model does not exist yet, so the model rows are open.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -53,8 +56,8 @@ or extracted yet, and the real-number model does not exist yet, so the model row
 | logic_bench, flow_violations, setup_slack, hold_slack | | | | | | not built |
 
 The whole-circuit runs exclude the sequencer's own power, which the flow will estimate. The
-datasheet, the layout rows and the model rows are not written yet, and `signoff/pending` lists
-them with every open figure.
+datasheet and the model rows are not written yet, and `signoff/pending` lists them with every
+open figure.
 
 
 ## Ports
@@ -80,7 +83,7 @@ valid 84 periods after its sampling instant (116 in test_hold).
 ## Running it
 
 The project needs the tools of the `chip` machine image: ngspice 45 with XSPICE, xschem,
-Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`, and the sign-off command
+Verilator, Icarus Verilog, Yosys, Magic, the SKY130 kit under `$PDK_ROOT`, and the sign-off command
 `signoff`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. Until every
 row is met, the last line is `SIGNOFF OPEN`, and the rows still open stand in `signoff/pending`
 with their reasons.
@@ -88,7 +91,7 @@ with their reasons.
 On a fresh machine:
 
 ```
-make convert    # netlists, sequencer, then the eight DC levels through the whole circuit at tt
+make convert    # netlists, sequencer, sampler layout, then the eight DC levels at tt
 make test       # measurement tests, sequencer testbench, then signoff run on each configuration
 ```
 
@@ -110,7 +113,8 @@ same figures in 45.3 minutes and 318 CPU-minutes. Both budgets are missed and st
 | xschem/ | leaf cells as xschem schematics, one block a file |
 | spice/ | top level and the sequencer's d_cosim wrapper |
 | rtl/ | sequencer (SystemVerilog) and its Verilator wrapper |
+| layout/ | the sampler layout script (Magic) and its picture |
 | benches/ | ngspice benches and the measurements that read their waveforms |
 | signoff/ | configuration, locked limits and the list of open items |
 | tests/ | tests of the measurements, sequencer testbench, test inputs in tests/cases/ |
-| doc/ | design review, design failures, review runs |
+| doc/ | design review, design failures, sampler layout, review runs |
