@@ -119,8 +119,8 @@ Bottom-plate tracks beside the capacitors
    plates and no such capacitance is extracted.
 
 One transistor per finger
-   Magic's extraction holds one transistor per finger, 558 against 133 instances in the
-   schematic, and the feedthrough bench took 5 CPU-minutes a corner on it. The layout script
+   Magic's extraction holds one transistor a finger, 558 against 106 in the schematic, and the
+   feedthrough bench took about 5 CPU-minutes a corner on it. The layout script
    folds parallel fingers into one instance with m and mult, 107 transistors, and the bench takes
    1.5 minutes.
 

@@ -55,8 +55,7 @@ edge. Ports are labelled on metal3 in the signal order of the schematic.
 
 The capacitor block is kept away from the input side. Its upper channel, which carries b2p and
 b2n, is covered by the metal5 shield, and a metal4 strip on vcm runs between those tracks and
-the plates. The channel with botp and botn lies 6 um below the plates. At first it sat 1 um
-below them, which coupled b2p into botn by 0.15 fF.
+the plates. The channel with botp and botn lies 6 um below the plates.
 
 Matching
 --------
@@ -82,17 +81,18 @@ Matching
    * - Switch bodies
      - every bridge and trim nfet in one deep n-well, on the body net bulk
    * - Bottom-plate switches
-     - mirrored, so that botp and botn, and sump and sumn, carry equal wiring (106.0 and
-       105.3 fF, 19.2 and 18.9 fF)
+     - mirrored about their pfet well, with the two sides' tracks drawn equally long, so that
+       botp and botn carry 106.0 and 105.3 fF and sump and sumn 19.2 and 18.9 fF
 
 Extraction
 ----------
 
 The script extracts the flattened layout with Magic, capacitance only, and folds the parallel
 fingers of each device into one instance with m and mult equal to the finger count. Magic's
-593 devices (558 transistors, one per finger) become 142 instances, 107 of them transistors,
-against 133 in the schematic. The feedthrough bench took 5 minutes a corner on the unfolded
-netlist and 1.5 minutes on the folded one. ``signoff`` matches this netlist against the schematic
+593 devices (558 transistors, one a finger) become 142 instances, 107 of them transistors,
+against 137 instances and 106 transistors in the schematic (the extra one is the dummies). The
+feedthrough bench took about 5 CPU-minutes a corner on the unfolded netlist and 1.5 on the
+folded one. ``signoff`` matches this netlist against the schematic
 and checks that it holds Magic's own capacitance, then simulates it.
 
 The extracted netlist keeps the schematic's net names for the ports and for the labelled inner
@@ -146,8 +146,8 @@ The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the sa
      - Value
    * - all wiring capacitance (sampler.wiring_fF)
      - 3,914 fF
-   * - largest coupling from inp, inn, a1p to b2n or a t node into botp, botn, sump or sumn
-       (coupling bench)
+   * - largest coupling from an input-side net (inp, inn, a1p to b2n, the t nodes) into botp,
+       botn, sump or sumn (coupling bench)
      - no capacitor extracted, 0 fF (limit 0.1 fF)
    * - b2p to botp and b2n to botn, in parallel with Cs
      - 27.45 fF each
@@ -159,9 +159,41 @@ The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the sa
      - 150.3, 150.0, 230.0, 236.9 fF
 
 The coupling bench (``benches/coupling.py``) reads the extracted netlist and prints every
-capacitance from an input-side net into the bottom-plate and summing nets. Magic extracts none
+capacitance that it finds from an input-side net into the bottom-plate and summing nets, and
+fails when one of those nets is missing from the netlist. Magic extracts none
 of them, because no input-side wire comes within its coupling range of those nets. The pairs
 b2p to botp and b2n to botn are the fringe of Cs itself and are left out of the limit.
+
+In the converter configuration
+------------------------------
+
+``signoff/azurite.toml`` takes the sampler from the same extracted netlist, with bridge_bias and
+boost as schematics. The feedthrough bench at tt, run there one point at a time with ``signoff
+sim signoff/azurite.toml feedthrough --corner tt --at temp=T --at vdd=V``, gave:
+
+.. list-table:: feedthrough at tt, trim code 14 from the search at 1.8 V and 27 C
+   :header-rows: 1
+
+   * - Point
+     - Feedthrough
+     - Limit
+   * - 27 C, 1.80 V
+     - -65.87 dB
+     - -60 dB
+   * - -40 C, 1.62 V
+     - -55.70 dB
+     - -54 dB
+   * - -40 C, 1.98 V
+     - -61.16 dB
+     - -54 dB
+   * - 125 C, 1.62 V
+     - -70.19 dB
+     - -54 dB
+   * - 125 C, 1.98 V
+     - -66.32 dB
+     - -54 dB
+
+The schematic gave -56.9 dB at the worst of these points in the ``.ci/run`` of 2026-12-21.
 
 Differences from the schematic
 ------------------------------
