@@ -76,8 +76,7 @@ def main():
         raise CouplingError("no netlist %s" % path)
     table, worst = coupling(capacitances(open(path).read()))
     for source, target, farads in table:
-        if farads > 0:
-            print("c_%s_%s_ff = %.4f" % (source, target, farads))
+        print("c_%s_%s_ff = %.4f" % (source, target, farads))
     print("worst pair: %s to %s" % worst[:2])
     print("coupling_max_ff = %.4f" % worst[2])
 

@@ -58,6 +58,8 @@ def test_script_prints_the_worst_and_fails_without_a_netlist():
                          capture_output=True, text=True)
     assert run.returncode == 0
     assert "coupling_max_ff = 0.2000" in run.stdout
+    assert "c_inp_botp_ff = 0.0600" in run.stdout
+    assert "c_t2n3_sump_ff = 0.0000" in run.stdout
     run = subprocess.run([sys.executable, script, os.path.join(CASES, "coupling_absent.spice")],
                          capture_output=True, text=True)
     assert run.returncode != 0
