@@ -158,10 +158,10 @@ The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the sa
    * - total on a2p, a2n, b2p, b2n
      - 150.3, 150.0, 230.0, 236.9 fF
 
-The coupling bench (``benches/coupling.py``) reads the extracted netlist and prints every
-capacitance that it finds from an input-side net into the bottom-plate and summing nets, and
-fails when one of those nets is missing from the netlist. Magic extracts none
-of them, because no input-side wire comes within its coupling range of those nets. The pairs
+The coupling bench (``benches/coupling.py``) reads the extracted netlist, prints the capacitance
+from every input-side net into each bottom-plate and summing net, and fails when one of those
+nets is missing from the netlist. Magic extracts no such capacitance, because no input-side
+wire comes within its coupling range of those nets. The pairs
 b2p to botp and b2n to botn are the fringe of Cs itself and are left out of the limit.
 
 In the converter configuration
