@@ -160,8 +160,9 @@ The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the sa
 
 The coupling bench (``benches/coupling.py``) reads the extracted netlist, prints the capacitance
 from every input-side net into each bottom-plate and summing net, and fails when one of those
-nets is missing from the netlist. Magic extracts no such capacitance, because no input-side
-wire comes within its coupling range of those nets. The pairs
+nets is missing from the netlist. Magic extracts no such capacitance. The input side lies
+outside its coupling range of the capacitor block, and the vcm guards and strip screen each
+bridge output from the other side's plates. The pairs
 b2p to botp and b2n to botn are the fringe of Cs itself and are left out of the limit.
 
 In the converter configuration
