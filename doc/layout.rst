@@ -169,32 +169,44 @@ In the converter configuration
 ------------------------------
 
 ``signoff/azurite.toml`` takes the sampler from the same extracted netlist, with bridge_bias and
-boost as schematics. The feedthrough bench at tt, run there one point at a time with ``signoff
-sim signoff/azurite.toml feedthrough --corner tt --at temp=T --at vdd=V``, gave:
+boost as schematics. The feedthrough bench, run there one point at a time with ``signoff sim
+signoff/azurite.toml feedthrough --corner C --at temp=T --at vdd=V``, gave the figures below.
+The trim code comes from each process corner's search at 1.8 V and 27 C (14 at tt and ss, 15 at
+ff). The ss_hot and ss_cold corners differ only in temperature, which each point sets, so the ss
+column stands for both.
 
-.. list-table:: feedthrough at tt, trim code 14 from the search at 1.8 V and 27 C
+.. list-table:: Hold-mode feedthrough of the extracted sampler (limit -60 dB at 27 C, -54 dB elsewhere)
    :header-rows: 1
 
    * - Point
-     - Feedthrough
-     - Limit
+     - tt
+     - ss
+     - ff_cold
    * - 27 C, 1.80 V
      - -65.87 dB
-     - -60 dB
+     - -66.14 dB
+     - -65.89 dB
    * - -40 C, 1.62 V
      - -55.70 dB
-     - -54 dB
+     - -59.46 dB
+     - -54.47 dB
    * - -40 C, 1.98 V
      - -61.16 dB
-     - -54 dB
+     - -60.69 dB
+     - -59.96 dB
    * - 125 C, 1.62 V
      - -70.19 dB
-     - -54 dB
+     - -68.33 dB
+     - -69.54 dB
    * - 125 C, 1.98 V
      - -66.32 dB
-     - -54 dB
+     - -64.26 dB
+     - -66.14 dB
 
-The schematic gave -56.9 dB at the worst of these points in the ``.ci/run`` of 2026-12-21.
+The 27 C row at ss and ff_cold is from the sampler's own sign-off run above. Every point meets
+its limit. The worst, -54.47 dB at ff_cold with -40 C and 1.62 V, has 0.47 dB of margin and
+misses the plan's -60 dB share. The schematic gave -56.6 dB at the same corner in the ``.ci/run``
+of 2026-12-21.
 
 Differences from the schematic
 ------------------------------
