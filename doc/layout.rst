@@ -29,15 +29,15 @@ The blocks are stacked in rows, each with a routing channel below and above it. 
    * - Driver nfets
      - the nfets of the bs, bt, br and trim drivers, with a substrate tap bar on vss
    * - Driver pfets
-     - the pfets in three n-wells by body net (vdd, vboost, vgh), each with its own tap bar;
-       the vdd well also holds the four small pfet halves of the cross gates
+     - the pfets in three n-wells by body net (vdd, vboost, vgh), each with its own tap bar.
+       The vdd well also holds the four small pfet halves of the cross gates.
    * - Resistors
      - R_b folded in five, R_iso and R_2, then the r segments of bridge 1 and of bridge 2, each
        array between two dummy resistors on vss
    * - Deep n-well
      - four switch rows in one deep n-well: trim switches of bridge 1, cross gates of bridge 1,
        trim switches of bridge 2, cross gates of bridge 2. The p-well inside is the body net
-       bulk, tapped by a bar above each row; the n-well ring is tied to vdd.
+       bulk, tapped by a bar above each row. The n-well ring is tied to vdd.
    * - C_bulk
      - the 1 pF body capacitor, bulk to vss
    * - Bottom-plate switches
