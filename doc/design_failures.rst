@@ -124,6 +124,14 @@ One transistor per finger
    folds parallel fingers into one instance with m and mult, 107 transistors, and the bench takes
    1.5 minutes.
 
+sfdr on the extracted sampler
+   With the extracted sampler the sfdr bench at tt fell from 54.9 to 26.46 dB, with a spur
+   beside the tone and an error that decays over the first 20 samples. A start from the summing
+   nodes at vcm changed nothing (26.46 dB). With vgh from a source, in a diagnostic copy of the
+   bench, it rose to 40.65 dB: the bench closes the bridges every 128 ns, and the layout's wiring
+   on gbr (149 fF) and on the level shifters adds charge that bridge_bias does not resupply at
+   that rate. The remaining HD2 of -40.65 dB is not explained, and the row stays open.
+
 Resistor fault not simulated
    The first planted layout fault drew a bridge segment from the dummy resistor's cell. LVS
    compares resistor sizes, so signoff refused the extracted netlist and simulated nothing, which

@@ -208,6 +208,10 @@ its limit. The worst, -54.47 dB at ff_cold with -40 C and 1.62 V, has 0.47 dB of
 misses the plan's -60 dB share. The schematic gave -56.6 dB at the same corner in the ``.ci/run``
 of 2026-12-21.
 
+The sfdr bench at tt gave 26.46 dB on the extracted sampler against 54.9 dB on the schematic
+(``signoff sim signoff/azurite.toml sfdr --corner tt``). The row is open in ``signoff/pending``,
+and ``doc/design_failures.rst`` records what is known of the cause.
+
 Differences from the schematic
 ------------------------------
 

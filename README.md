@@ -34,7 +34,8 @@ loads, and the sequencer's RTL through d_cosim) in the run `signoff run signoff/
 that `.ci/run` made in a fresh clone on 2026-12-21, before the sampler was drawn. The sampler
 core has since been drawn in Magic and is simulated from its extracted netlist in both
 configurations. Its own sign-off (`signoff/sampler.toml`) and figures are in `doc/layout.rst`.
-The whole-circuit rows below have not been run again on the extracted sampler. The real-number
+The whole-circuit rows below have not been run again on the extracted sampler, and sfdr fell to
+26.46 dB at tt on it (open in `signoff/pending`). The real-number
 model does not exist yet, so the model rows are open.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
