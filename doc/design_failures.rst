@@ -179,7 +179,16 @@ sfdr on the extracted sampler
    nodes at vcm changed nothing (26.46 dB). With vgh from a source, in a diagnostic copy of the
    bench, it rose to 40.65 dB: the bench closes the bridges every 128 ns, and the layout's wiring
    on gbr (149 fF) and on the level shifters adds charge that bridge_bias does not resupply at
-   that rate. The remaining HD2 of -40.65 dB is not explained, and the row stays open.
+   that rate. The remaining HD2 of -40.65 dB is not explained. With the sfdr deck whose phases
+   follow the sequencer and the rest of the converter as merged, the extracted sampler gave
+   40.2 dB at tt, with HD2 at -40.2 dB and the held tone at 137 mV against 318 mV on the
+   schematic. The extraction also loads b2p with 36 fF to vss against 25 fF on b2n, which the
+   schematic does not have, and puts 27.4 fF of fringe beside each Cs and 6.4 fF from a gate
+   line onto sump alone. The eight DC levels then converted with a hold-transfer gain of 1.046
+   and an offset of -14 mV, which also put the -0.55 V input of ota_settle outside the multiply
+   range (the residues grew to -1.7 V and the bench read 40.6 ns). The converter configuration
+   keeps the schematic sampler until the layout is mended, and the item is open in
+   signoff/pending.
 
 Resistor fault not simulated
    The first planted layout fault drew a bridge segment from the dummy resistor's cell. LVS

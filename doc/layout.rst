@@ -12,8 +12,8 @@ GDS with KLayout. Neither the GDS nor the extracted netlist is committed.
    :width: 60 %
 
 The cell measures 160.2 by 292.6 um (46,874 um\ :sup:`2`). It is signed off on its own in
-``signoff/sampler.toml`` and is simulated from its extracted netlist wherever
-``signoff/azurite.toml`` uses the sampler.
+``signoff/sampler.toml``. The converter configuration ``signoff/azurite.toml`` still simulates
+the sampler's schematic, because the drawn sampler misses sfdr there (below).
 
 Floorplan
 ---------
@@ -168,9 +168,10 @@ b2p to botp and b2n to botn are the fringe of Cs itself and are left out of the 
 In the converter configuration
 ------------------------------
 
-``signoff/azurite.toml`` takes the sampler from the same extracted netlist, with bridge_bias and
-boost as schematics. The feedthrough bench, run there one point at a time with ``signoff sim
-signoff/azurite.toml feedthrough --corner C --at temp=T --at vdd=V``, gave the figures below.
+With the layout key set for the sampler, ``signoff/azurite.toml`` took the sampler from the same
+extracted netlist, with bridge_bias and boost as schematics (commit 7c0766e). The feedthrough
+bench, run there one point at a time with ``signoff sim signoff/azurite.toml feedthrough
+--corner C --at temp=T --at vdd=V``, gave the figures below.
 The trim code comes from each process corner's search at 1.8 V and 27 C (14 at tt and ss, 15 at
 ff). The ss_hot and ss_cold corners differ only in temperature, which each point sets, so the ss
 column stands for both.
@@ -209,16 +210,23 @@ misses the plan's -60 dB share. The schematic gave -56.6 dB at the same corner i
 of 2026-12-21.
 
 The sfdr bench at tt gave 26.46 dB on the extracted sampler against 54.9 dB on the schematic
-(``signoff sim signoff/azurite.toml sfdr --corner tt``). The row is open in ``signoff/pending``,
-and ``doc/design_failures.rst`` records what is known of the cause.
+(``signoff sim signoff/azurite.toml sfdr --corner tt``, with the sfdr deck of that commit). With
+the deck whose phases follow the sequencer and the rest of the converter as merged, it gave
+40.2 dB (HD2 -40.2 dB, held tone 137 mV against 318 mV on the schematic). The same merged
+design converted the eight DC levels with a hold-transfer gain of 1.046 and an offset of -14 mV,
+from the 27.4 fF of plate fringe beside each Cs and a gate line that couples 6.4 fF into sump
+alone. The converter configuration therefore keeps the schematic sampler for now, which
+``signoff/pending`` lists, and ``doc/design_failures.rst`` records what is known of the
+causes.
 
 Differences from the schematic
 ------------------------------
 
 R_2 is 0.51 um long instead of 0.50 um, because the generator draws the resistor body 0.16 um
 shorter than L and 0.34 um is below the 0.35 um minimum. The schematic follows, and the change
-is under 1 ohm. The wire estimates (Cw_*) are gone from the schematic, since every
-simulation of the sampler now uses the extracted netlist. R_b is folded into five segments of
+is under 1 ohm. The wire estimates (Cw_*) are gone from the schematic, because LVS
+refuses ideal elements, so the converter configuration simulates the sampler without them until
+the extracted sampler replaces the schematic there. R_b is folded into five segments of
 20.73 um, because Magic extracts a fold 3.64 um shorter than its drawn segments.
 
 The planted layout fault (``tests/faults/swapped_bridge_labels.patch``) exchanges the labels of
