@@ -118,7 +118,12 @@ make test       # measurement tests, sequencer testbench, then signoff run on ea
 `make convert` prints the input at each sampling instant, the eight codes and the endpoint-line
 error. `make test` installs the Python packages it uses. `.ci/run` installs what the machine
 lacks and calls `make test`. `make review` runs the benches of the design review at every corner
-and writes their figures to `doc/review_runs/`.
+and writes their figures to `doc/review_runs/`. Two more targets run once, outside CI, and
+commit their results: `make crossed` runs each block's shortest bench at the crossed corners of
+`mk/crossed.toml` (sf and fs, ff hot at 1.62 V, ss and ff with the passives on the other side)
+into `doc/crossed/`, and `make mismatch` runs feedthrough, each sample after its own trim
+search, and the comparator bench for five mismatch samples at tt into `doc/mismatch/`.
+`make layout` draws and extracts the sampler, and `make picture` renders `doc/sampler_layout.png`.
 
 `make convert` takes about 13 CPU-minutes. The `.ci/run` of 2026-12-21 took 42.5 minutes on
 8 cores and 295 CPU-minutes in all, of which the nine whole-circuit runs of eight conversions
