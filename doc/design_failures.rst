@@ -270,12 +270,17 @@ Summing-node difference left by the s-plate release
    Waveforms of one conversion showed the cause. When the outgoing set opens its s-plate switches
    at k+1, the summing nodes are left floating on the ota's input capacitance with a difference of
    about 26 mV per volt of output (-12.8 mV after a -0.44 V residue), and the incoming set takes
-   that charge when it closes at k+2. The sequencer now drives eq, which shorts sump to sumn
-   through a small transmission gate in the first half of the release period only. A falling-edge
-   flop ends the pulse, so it opens 4 ns before the incoming set closes and no gated-clock glitch
-   can fall on the make. At tt the largest miss fell from 7.2 mV to 0.55 mV, and the endpoint
-   error of the eight levels from 2.44 to 0.52 LSB (signoff sim dc_levels --corner tt at commit
-   3a7d86f, schematic).
+   that charge when it closes at k+2. A sequencer pulse eq that shorted sump to sumn through a
+   small transmission gate in the first half of the release period, ended by a falling-edge flop,
+   cut the largest miss at tt from 7.2 to 0.55 mV and the endpoint error of the eight levels from
+   2.44 to 0.52 LSB, with 0.99, 2.07 and 1.50 LSB at ss_hot, ss_cold and ff_cold (signoff sim
+   dc_levels at each corner, schematic). The .ci/run of 2026-12-21 on that design then failed
+   dc_mismatch: sample 4 gave 3.48 LSB (the others 0.71 to 1.76). Its hold transfer alone is off
+   the line by up to 3.2 mV at +-0.25 V under mismatch, an odd, cubic-like error of the sampler,
+   which the -0.72 % gain error of the old schedule had partly offset (2.33 LSB for the same
+   sample with eq held low; 3.51 and 3.51 LSB with the earlier bridge_bias or sampler netlists,
+   3.22 with the earlier ota). The short is withdrawn until the sampler's transfer under mismatch
+   is mended, and the residue error and its fix stay open in signoff/pending.
 
 Falling-edge strobe
    Moving the comparator strobe half a period after the sampling set opens, to keep kick-back

@@ -125,7 +125,7 @@ Findings
        (design failure 'Simulation cost of the whole circuit'); the mdac drivers without level
        shifters and the code outputs without kit inverters (86 transistors fewer). Device bypass
        was tried and gives wrong codes.
-     - CI_CPU_FIGURES
+     - The .ci/run of 2026-12-21 on commit 313edad (with the summing-node short) took 42.4 minutes on 8 cores and 312 CPU-minutes, against the 180 planned, with the ota_settle and noise benches of R14 and R17 added; the overrun stays open in signoff/pending (budget:ci_cpu, budget:whole_circuit_cpu). Device bypass converted -0.5 and +0.5 V to codes 380 and 770 (2.2 us and 16 us runs at tt).
    * - R13
      - At reltol = 1e-3 the eight codes at tt moved by up to 1 against 1e-4 and the endpoint
        figure went from 2.03 to 2.93 LSB, inside the 3 LSB limit by 0.07.
@@ -151,7 +151,7 @@ Findings
        in Icarus and compares each control in each period of the deck's cycle, with cases that
        shift an edge, overlap the CMFB phases or drop a control. sfdr.py prints HD2 and HD3 of
        the voltage held across the sampling capacitors as well as at the ota output.
-     - R16_FIGURES
+     - sfdr in the .ci/run of 2026-12-21 on commit 313edad (schematic sampler): 65.4, 71.8, 65.1 and 67.5 dB at tt, ss_hot, ss_cold and ff_cold (54.9, 64.8, 51.3 and 67.8 dB with the old phases), HD3 at the ota output -65.4 dB at tt and across the held capacitors -71.2 dB, so the largest spur at tt arises in the hold transfer and not in tracking. tests/test_sfdr_schedule.py passes.
    * - R17
      - The noise bench ran .noise with cm2 tied low, so leakage set the CMFB node and the outputs
        sat at 0.068 V at tt and 1.60 V at ss_hot. Its ota share at ss_hot was half of
@@ -194,8 +194,9 @@ Findings
      - Each multiply phase missed 2V - D Vref by about 5 mV, so the codes stepped by 2 to 4 LSB
        across the decision thresholds and the 3 LSB rows had nothing left for mismatch.
      - major
-     - dc_levels prints the miss of each phase and its fit (benches/residue.py). The cause was
-       the summing nodes' difference left by the s-plate release (design failure 'Summing-node
-       difference left by the s-plate release'); the sequencer's eq pulse shorts them in the first
-       half of the release period.
-     - signoff sim dc_levels --corner tt on the merged design (commit bdd5121): largest miss 0.50 mV in every phase (7.2 mV before), gain error -0.12 %, reference error -0.15 %, offset -0.06 mV, endpoint error 0.84 LSB (2.44 before).
+     - dc_levels prints the miss of each phase and its fit (benches/residue.py). The cause is the
+       summing nodes' difference left by the s-plate release (design failure 'Summing-node
+       difference left by the s-plate release'). A summing-node short in the first half of the
+       release period removed it but exposed the sampler's transfer error under mismatch, which
+       then failed dc_mismatch, so it is withdrawn and the row is open in signoff/pending.
+     - With the short, signoff sim dc_levels at tt gave a largest miss of 0.55 mV (7.2 mV without) and 0.52 LSB (2.44 without), and the .ci/run of 2026-12-21 gave dc_mismatch 3.48 LSB in sample 4. Without it (this design) the .ci/run of the same day gives the figures in the README.
