@@ -1,0 +1,102 @@
+Corners and mismatch
+====================
+
+The locked corners (tt, ss_hot, ss_cold and ff_cold) are judged in every CI run, and their
+figures are in the README. This page records the runs made once outside CI: each block's
+shortest bench at crossed corners (``make crossed``, files in ``doc/crossed/``) and five
+fixed-seed mismatch samples at tt (``make mismatch``, files in ``doc/mismatch/``). Every figure
+comes from the schematic.
+
+Crossed corners
+---------------
+
+``mk/crossed.toml`` adds these corners to the converter configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - sf, fs
+     - sf, fs
+     - 1.8 V
+     - 27 C
+     - typical
+   * - sf_cold, fs_cold
+     - sf, fs
+     - 1.62 V
+     - -40 C
+     - typical
+   * - ff_hot
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+   * - ss_cold_passives_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - res and cap low
+   * - ff_cold_passives_high
+     - ff
+     - 1.98 V
+     - -40 C
+     - res and cap high
+
+.. list-table:: Results (worst over the seven crossed corners)
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Worst
+     - Where
+   * - ota_loop
+     - DC gain, phase margin, CM phase margin
+     - 70.15 dB, 64.0 deg, 81.9 deg
+     - ff_hot, fs, ss_cold_passives_low
+   * - bridge_bias_loop
+     - phase margin
+     - 80.1 deg
+     - fs_cold
+   * - sampler_ac
+     - track bandwidth, gain at 246.948 MHz
+     - 171 MHz, -4.88 dB
+     - ff_cold_passives_high
+   * - switches
+     - largest mdac switch resistance
+     - 411 ohm
+     - ss_cold_passives_low
+
+Nothing failed in these four benches. The ota's DC gain at ff_hot (70.15 dB) and with the
+passives low at ss_cold (70.23 dB) keeps almost no margin to the 70 dB limit, as ss_hot does
+among the locked corners. ota_loop and switches ran on commit bdd5121, after the ota's input pair became 64/0.25 um, and
+bridge_bias_loop and sampler_ac on commit 2512f88, after the bridge_bias slew assist and the
+drawn sampler's schematic changes were merged. The crossed runs of feedthrough, boost and the
+comparator were started and stopped unfinished, and stand in ``signoff/pending``.
+
+Mismatch
+--------
+
+The dc_mismatch row runs five samples in every CI run. ``make mismatch`` adds feedthrough, each
+sample after its own trim search at 1.8 V and 27 C.
+
+.. list-table:: Feedthrough at tt, five mismatch samples (doc/mismatch/feedthrough.txt)
+   :header-rows: 1
+
+   * - Figure
+     - Range over the samples
+   * - trim code chosen
+     - 1 to 14
+   * - untrimmed, 27 C
+     - -67.1 to -53.2 dB
+   * - after trim, 27 C
+     - -67.7 to -59.4 dB
+
+One sample of five stays at -59.4 dB after its trim, above the -60 dB of feedthrough_27c, so
+the trim's 16 steps do not cover the spread of the bridge under mismatch with margin. The spread
+of the ota offset shows in the residue offset that dc_levels prints for each mismatch sample:
+-6.2 to +10.7 mV per multiply phase in the CI run of commit 313edad. The comparator's trip point
+under mismatch was not run, and stands in ``signoff/pending``.
