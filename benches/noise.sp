@@ -23,7 +23,7 @@ xbridge_bias vdd vss vboost vgh inp inn ib_bb bridge_bias
 xsampler vdd vss vboost vgh inp inn vcm sump sumn 0 hold_on hold_on 0 0 0 0 sampler
 xota vdd vss sump sumn outp outn vcm 0 always_on ib_ota ota
 xmdac vdd vss vboost sump sumn outp outn vcm vrefp vrefn
-+ multiply_on hold_on always_on always_on 0 0 0 0 hold_on multiply_on always_on hold_on 0 0 multiply_on 0 mdac
++ multiply_on hold_on always_on always_on 0 0 0 0 hold_on multiply_on always_on hold_on 0 0 multiply_on 0 0 mdac
 xladder vrefp vrefn thh thl vss ladder
 xhigh vdd vss outp outn thh thl 0 dhi comparator
 xlow vdd vss outp outn thl thh 0 dlo comparator

@@ -10,7 +10,7 @@ ota loop gain in the multiply phase
 .subckt load vdd vboost vcm vrefp vrefn outp outn sump sumn
 xmdac vdd 0 vboost sump sumn outp outn vcm vrefp vrefn
 + 0 vdd vdd 0 0 0 vdd 0
-+ vdd 0 vdd vdd 0 0 0 0 mdac
++ vdd 0 vdd vdd 0 0 0 0 0 mdac
 xladder vrefp vrefn thh thl 0 ladder
 xhi vdd 0 outp outn thh thl 0 qhi comparator
 xlo vdd 0 outp outn thl thh 0 qlo comparator

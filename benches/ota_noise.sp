@@ -21,7 +21,7 @@ vbo ib_bo vdd 0
 xota vdd 0 sump sumn outp outn vcm 0 cm2 ib_ota ota
 xmdac vdd 0 vboost sump sumn outp outn vcm vrefp vrefn
 + 0 vdd vdd vdd 0 0 0 0
-+ vdd 0 vdd vdd 0 0 0 0 mdac
++ vdd 0 vdd vdd 0 0 0 0 0 mdac
 xladder vrefp vrefn thh thl 0 ladder
 xhi vdd 0 outp outn thh thl 0 qhi comparator
 xlo vdd 0 outp outn thl thh 0 qlo comparator

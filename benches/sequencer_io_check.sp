@@ -30,7 +30,7 @@ rlo lo_s dlo 1k
 
 xseq vdd vss clk rst_n enable test_hold dhi dlo bs bt br a_sv
 + a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp
-+ b_rn b_rz b_fz ck cm1 cm2 pump code0 code1 code2 code3 code4 code5
++ b_rn b_rz b_fz ck cm1 cm2 pump eq code0 code1 code2 code3 code4 code5
 + code6 code7 code8 code9 valid sequencer_io
 
 * local driver inputs of the blocks
@@ -57,6 +57,7 @@ cck ck 0 5f
 ccm1 cm1 0 5f
 ccm2 cm2 0 5f
 cpump pump 0 5f
+ceq eq 0 5f
 ccode0 code0 0 5f
 ccode1 code1 0 5f
 ccode2 code2 0 5f

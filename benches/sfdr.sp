@@ -24,7 +24,7 @@ xbridge_bias vdd vss vboost vgh inp inn ib_bb bridge_bias
 xsampler vdd vss vboost vgh inp inn vcm sump sumn bs bt br 0 0 0 0 sampler
 xota vdd vss sump sumn outp outn vcm cm1 cm2 ib_ota ota
 xmdac vdd vss vboost sump sumn outp outn vcm vrefp vrefn
-+ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz mdac
++ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz eq mdac
 xladder vrefp vrefn thh thl vss ladder
 xhigh vdd vss outp outn thh thl ck dhi comparator
 xlow vdd vss outp outn thl thh ck dlo comparator
@@ -46,6 +46,7 @@ vck ck_drive 0 pulse(0 {high} {tstart+10*tclk} {tedge} {tedge} {tclk-tedge} {tcy
 vcm1 cm1_drive 0 pulse(0 {high} {tstart+4*tclk} {tedge} {tedge} {7*tclk-tedge} {tcycle})
 vcm2 cm2_drive 0 pulse({high} 0 {tstart+3*tclk} {tedge} {tedge} {9*tclk-tedge} {tcycle})
 vpump pump_drive 0 pulse(0 {high} {tstart+3*tclk} {tedge} {tedge} {tclk-tedge} {tcycle/2})
+veq eq_drive 0 pulse(0 {high} {tstart+11*tclk} {tedge} {tedge} {tclk/2-tedge} {tcycle})
 vhigh high_drive 0 {high}
 
 * each control through the output resistance of a logic driver
@@ -72,6 +73,7 @@ rck ck_drive ck 1k
 rcm1 cm1_drive cm1 1k
 rcm2 cm2_drive cm2 1k
 rpump pump_drive pump 1k
+req eq_drive eq 1k
 
 * routing between blocks, estimated
 cwire_sump sump vss 8f

@@ -9,7 +9,7 @@ vboost vboost 0 1.795
 vx vx 0 0.9
 xmdac vdd 0 vboost vx vx vx vx vx vx vx
 + ctl_a_sv ctl_a_sa ctl_a_fo ctl_a_co ctl_a_rp ctl_a_rn ctl_a_rz ctl_a_fz
-+ ctl_b_sv ctl_b_sa ctl_b_fo ctl_b_co ctl_b_rp ctl_b_rn ctl_b_rz ctl_b_fz mdac
++ ctl_b_sv ctl_b_sa ctl_b_fo ctl_b_co ctl_b_rp ctl_b_rn ctl_b_rz ctl_b_fz 0 mdac
 
 vpa_s xmdac.a_sp vx 1m
 vpa_c xmdac.a_cp vx 1m

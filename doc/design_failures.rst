@@ -270,17 +270,24 @@ Summing-node difference left by the s-plate release
    Waveforms of one conversion showed the cause. When the outgoing set opens its s-plate switches
    at k+1, the summing nodes are left floating on the ota's input capacitance with a difference of
    about 26 mV per volt of output (-12.8 mV after a -0.44 V residue), and the incoming set takes
-   that charge when it closes at k+2. A sequencer pulse eq that shorted sump to sumn through a
-   small transmission gate in the first half of the release period, ended by a falling-edge flop,
-   cut the largest miss at tt from 7.2 to 0.55 mV and the endpoint error of the eight levels from
-   2.44 to 0.52 LSB, with 0.99, 2.07 and 1.50 LSB at ss_hot, ss_cold and ff_cold (signoff sim
-   dc_levels at each corner, schematic). The .ci/run of 2026-12-21 on that design then failed
-   dc_mismatch: sample 4 gave 3.48 LSB (the others 0.71 to 1.76). Its hold transfer alone is off
-   the line by up to 3.2 mV at +-0.25 V under mismatch, an odd, cubic-like error of the sampler,
-   which the -0.72 % gain error of the old schedule had partly offset (2.33 LSB for the same
-   sample with eq held low; 3.51 and 3.51 LSB with the earlier bridge_bias or sampler netlists,
-   3.22 with the earlier ota). The short is withdrawn until the sampler's transfer under mismatch
-   is mended, and the residue error and its fix stay open in signoff/pending.
+   that charge when it closes at k+2. The sequencer now drives eq, which shorts sump to sumn
+   through a small transmission gate in the first half of the release period. A falling-edge flop
+   ends the pulse, so it opens 4 ns before the incoming set closes and no gated-clock glitch can
+   fall on the make. The largest miss at tt fell from 7.2 to 0.55 mV, and the endpoint error of
+   the eight levels from 2.44 to 0.52 LSB, with 0.99, 2.07 and 1.50 LSB at ss_hot, ss_cold and
+   ff_cold (signoff sim dc_levels at each corner, schematic).
+
+Sampler transfer error under mismatch
+   The .ci/run of 2026-12-21 on commit 313edad, with the summing-node short, failed dc_mismatch:
+   sample 4 gave 3.48 LSB (the others 0.71 to 1.76 LSB). In that sample the hold transfer alone
+   is off the line through the eight inputs by up to 3.2 mV at +-0.25 V, an odd, cubic-like error
+   of the sampler that is ten times its nominal size, and the old schedule's -0.72 % gain error
+   had partly offset it. The same sample gave 2.33 LSB with eq held low, and 3.51, 3.51 and
+   3.22 LSB with the earlier bridge_bias, sampler and ota netlists, so none of the other changes
+   of the session caused it. Withdrawing the short was tried (commit d58e174), and its .ci/run
+   gave 3.44 LSB for function at ss_cold and 2.93 LSB at tt before it was stopped, so the short
+   stays. The cause of the sampler's error under mismatch is not found yet, and dc_mismatch fails
+   in CI until it is mended.
 
 Falling-edge strobe
    Moving the comparator strobe half a period after the sampling set opens, to keep kick-back

@@ -194,9 +194,8 @@ Findings
      - Each multiply phase missed 2V - D Vref by about 5 mV, so the codes stepped by 2 to 4 LSB
        across the decision thresholds and the 3 LSB rows had nothing left for mismatch.
      - major
-     - dc_levels prints the miss of each phase and its fit (benches/residue.py). The cause is the
-       summing nodes' difference left by the s-plate release (design failure 'Summing-node
-       difference left by the s-plate release'). A summing-node short in the first half of the
-       release period removed it but exposed the sampler's transfer error under mismatch, which
-       then failed dc_mismatch, so it is withdrawn and the row is open in signoff/pending.
-     - With the short, signoff sim dc_levels at tt gave a largest miss of 0.55 mV (7.2 mV without) and 0.52 LSB (2.44 without), and the .ci/run of 2026-12-21 gave dc_mismatch 3.48 LSB in sample 4. Without it (this design) the .ci/run of the same day gives the figures in the README.
+     - dc_levels prints the miss of each phase and its fit (benches/residue.py). The cause was
+       the summing nodes' difference left by the s-plate release (design failure 'Summing-node
+       difference left by the s-plate release'); the sequencer's eq pulse shorts them in the first
+       half of the release period.
+     - signoff sim dc_levels at tt (schematic): largest miss 0.55 mV (7.2 mV before) and endpoint error 0.52 LSB (2.44 before). The .ci/run of commit 313edad gave 0.52, 0.99, 2.07 and 1.50 LSB at the four corners, and dc_mismatch 3.48 LSB in sample 4 from the sampler's transfer error under mismatch (design failure 'Sampler transfer error under mismatch'), which fails CI.

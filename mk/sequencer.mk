@@ -13,7 +13,7 @@ build/sequencer/sequencer.so: $(SEQUENCER_SOURCES) mk/sequencer.mk
 	cd build/sequencer && ngspice $(VLNGGEN) $(abspath $(SEQUENCER_SOURCES)) < /dev/null > vlnggen.log 2>&1
 	@test -s build/sequencer/sequencer_cosim.so || { tail -20 build/sequencer/vlnggen.log; echo "vlnggen built no library"; exit 1; }
 	@printf 'VL_DATA(8,inputs,5,0)\n' > build/sequencer/inputs.expected
-	@printf 'VL_DATA(16,result,10,0)\nVL_DATA(,controls,22,0)\n' > build/sequencer/outputs.expected
+	@printf 'VL_DATA(16,result,10,0)\nVL_DATA(,controls,23,0)\n' > build/sequencer/outputs.expected
 	@grep VL_DATA build/sequencer/sequencer_cosim_obj_dir/inputs.h | diff build/sequencer/inputs.expected - \
 		|| { echo "d_cosim input order changed"; exit 1; }
 	@grep VL_DATA build/sequencer/sequencer_cosim_obj_dir/outputs.h | diff build/sequencer/outputs.expected - \

@@ -28,6 +28,7 @@ module sequencer (
     output logic       cm1,
     output logic       cm2,
     output logic       pump,
+    output logic       eq,
     output logic [9:0] code,
     output logic       valid
 );
@@ -61,6 +62,8 @@ module sequencer (
   logic       hold_next;
   logic       cm_select;
   logic       strobe;
+  logic       equalize;
+  logic       equalize_done;
 
   logic signed [1:0]  decision;
   logic signed [11:0] sum;
@@ -234,6 +237,22 @@ module sequencer (
   end
 
   assign ck = strobe;
+
+  // The summing nodes float while no set is around the ota, and the release of the last set
+  // leaves a signal-dependent difference on the ota's input capacitance that the next set would
+  // take as charge. eq shorts them in the first half of that period only, ended by a falling-edge
+  // flop rather than by gating with clk, so no glitch can coincide with the next set's make.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) equalize <= 1'b0;
+    else equalize <= register_now;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) equalize_done <= 1'b0;
+    else equalize_done <= equalize;
+  end
+
+  assign eq = equalize & !equalize_done;
 
   // cmfb phases, one dead period after each strobe
   always_ff @(posedge clk or negedge rst_n) begin

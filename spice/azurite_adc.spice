@@ -15,7 +15,7 @@ xbridge_bias vdd vss vboost vgh inp inn ib_bb bridge_bias
 xsampler vdd vss vboost vgh inp inn vcm sump sumn bs bt br trim0 trim1 trim2 trim3 sampler
 xota vdd vss sump sumn outp outn vcm cm1 cm2 ib_ota ota
 xmdac vdd vss vboost sump sumn outp outn vcm vrefp vrefn
-+ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz mdac
++ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz eq mdac
 
 * decisions
 xladder vrefp vrefn thh thl vss ladder
@@ -23,7 +23,7 @@ xhigh vdd vss outp outn thh thl ck dhi comparator
 xlow vdd vss outp outn thl thh ck dlo comparator
 
 xsequencer vdd vss clk rst_n enable test_hold dhi dlo bs bt br
-+ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz ck cm1 cm2 pump
++ a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz ck cm1 cm2 pump eq
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid sequencer_io
 
 * routing between blocks, estimated

@@ -15,7 +15,7 @@ module schedule_tb;
   logic dhi = 1'b0;
   logic dlo = 1'b1;
 
-  logic bs, bt, br, ck, cm1, cm2, pump, valid;
+  logic bs, bt, br, ck, cm1, cm2, pump, eq, valid;
   logic a_sv, a_sa, a_fo, a_co, a_rp, a_rn, a_rz, a_fz;
   logic b_sv, b_sa, b_fo, b_co, b_rp, b_rn, b_rz, b_fz;
   logic [9:0] code;
@@ -25,9 +25,9 @@ module schedule_tb;
   always #4 clk = !clk;
 
   function automatic string levels();
-    return $sformatf("%b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
+    return $sformatf("%b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
                      bs, bt, br, a_sv, a_sa, a_fo, a_co, a_rp, a_rn, a_rz, a_fz,
-                     b_sv, b_sa, b_fo, b_co, b_rp, b_rn, b_rz, b_fz, ck, cm1, cm2, pump);
+                     b_sv, b_sa, b_fo, b_co, b_rp, b_rn, b_rz, b_fz, ck, cm1, cm2, pump, eq);
   endfunction
 
   string history [$];
@@ -35,7 +35,7 @@ module schedule_tb;
   int period;
 
   initial begin
-    $display("period bs bt br a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz ck cm1 cm2 pump");
+    $display("period bs bt br a_sv a_sa a_fo a_co a_rp a_rn a_rz a_fz b_sv b_sa b_fo b_co b_rp b_rn b_rz b_fz ck cm1 cm2 pump eq");
     #20 rst_n = 1'b1;
 
     // mid-period reads until bs has fallen, keeping the last BEFORE of them

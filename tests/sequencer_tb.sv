@@ -21,7 +21,7 @@ module sequencer_tb;
   logic dhi = 1'b0;
   logic dlo = 1'b1;
 
-  logic bs, bt, br, ck, cm1, cm2, pump, valid;
+  logic bs, bt, br, ck, cm1, cm2, pump, eq, valid;
   logic a_sv, a_sa, a_fo, a_co, a_rp, a_rn, a_rz, a_fz;
   logic b_sv, b_sa, b_fo, b_co, b_rp, b_rn, b_rz, b_fz;
   logic [9:0] code;
@@ -32,7 +32,7 @@ module sequencer_tb;
 
   wire [7:0] set_a = {a_sv, a_sa, a_fo, a_co, a_rp, a_rn, a_rz, a_fz};
   wire [7:0] set_b = {b_sv, b_sa, b_fo, b_co, b_rp, b_rn, b_rz, b_fz};
-  wire [33:0] outputs = {pump, bs, bt, br, set_a, set_b, ck, cm1, cm2, code, valid};
+  wire [34:0] outputs = {eq, pump, bs, bt, br, set_a, set_b, ck, cm1, cm2, code, valid};
 
   int failures = 0;
   int passed = 0;
@@ -65,7 +65,7 @@ module sequencer_tb;
 
   // break-before-make bookkeeping: driver of each node in the previous period
   int previous_driver[0:6];
-  logic [33:0] previous_outputs;
+  logic [34:0] previous_outputs;
   bit previous_known = 1'b0;
 
   task automatic driver_of(input logic [7:0] value, input int node, output int driver, output int count);
@@ -203,6 +203,23 @@ module sequencer_tb;
     end else n = -1;
   end
 
+  // summing-node short: first half of each release period, with no set on the summing nodes
+  always @(posedge clk) begin
+    int decisions;
+    #2;
+    if (rst_n && n >= 0 && frame_index >= 1) begin
+      decisions = frame_hold ? 14 : 10;
+      check(eq == (frame_convert && n >= 11 && n <= 10 + 8 * (decisions - 1) + 1 && (n - 10) % 8 == 1),
+            $sformatf("eq in period %0d", n));
+      check(!(eq && (set_a[6] || set_b[6])), "summing nodes shorted with a set on them");
+    end else if (rst_n && n >= 0) check(!eq, "eq outside a frame");
+  end
+
+  always @(negedge clk) begin
+    #2;
+    check(!eq, "eq in the second half of a period");
+  end
+
   // checks, in the middle of each period
   always @(negedge clk) begin
     int count;
@@ -243,7 +260,7 @@ module sequencer_tb;
     end
 
     if (!rst_n)
-      check(bs && !bt && !br && !ck && !pump && set_a == SET_RESET && set_b == SET_RESET && !valid,
+      check(bs && !bt && !br && !ck && !pump && !eq && set_a == SET_RESET && set_b == SET_RESET && !valid,
             "reset state");
 
     if (rst_n && previous_known && !bs && previous_outputs[32]) bs_fall_count++;

@@ -144,6 +144,11 @@ def test_an_undriven_control_is_found(rtl):
     assert "b_fo is not driven" in mismatches(text, rtl)
 
 
+def test_a_summing_short_into_the_make_is_found(rtl):
+    text = DECK.read_text().replace("{tclk/2-tedge} {tcycle})\nvhigh", "{tclk*1.5-tedge} {tcycle})\nvhigh")
+    assert "eq is 1 in period 12, the RTL's is 0" in mismatches(text, rtl)
+
+
 def test_a_garbled_value_fails():
     with pytest.raises(ValueError):
         number("{tstart+oops}", {"tstart": 1.0})
