@@ -29,44 +29,45 @@ decisions at ±Vref/4 follow, and the sequencer adds the redundant decisions int
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads, and the sequencer's RTL through d_cosim) in the run `signoff run signoff/azurite.toml`
-that `.ci/run` made in a fresh clone on 2026-12-21, before the sampler was drawn. The sampler
-core has since been drawn in Magic and is simulated from its extracted netlist in both
-configurations. Its own sign-off (`signoff/sampler.toml`) and figures are in `doc/layout.rst`.
-The whole-circuit rows below have not been run again on the extracted sampler, and sfdr fell to
-26.46 dB at tt on it (open in `signoff/pending`). The real-number
-model does not exist yet, so the model rows are open.
+All figures come from the schematic (transistors with junction areas, and the sequencer's RTL
+through d_cosim). The sampler is drawn in Magic and passes its own sign-off on the extracted
+layout (`signoff/sampler.toml`, figures in `doc/layout.rst`), but the converter configuration
+still simulates its schematic, because the extracted sampler misses sfdr in the converter
+(`signoff/pending`). The schematic sampler has lost its wire estimates to the layout's LVS.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+The `.ci/run` of 2026-12-21 on commit 313edad, whose design files equal the present ones, passed
+every row that is met below and failed dc_mismatch, so **CI fails on dc_mismatch** until the
+sampler's transfer error under mismatch is mended (`doc/design_failures.rst`). The figures of
+each row name their run in the last column.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| function_tt, function: endpoint error of eight DC levels | 3 LSB | 2.54 | 1.66 | 1.73 | 2.55 | met |
-| dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 1.93 to 2.82 | | | | met |
-| feedthrough_27c: 200 MHz hold feedthrough at 27 C after trim | -60 dB | -66.2 | -67.9 | -67.9 | -62.9 | met |
-| feedthrough: the same at 1.62/1.98 V and -40/125 C | -54 dB | -56.9 | -59.5 | -59.5 | -56.6 | met |
-| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 54.9 | 64.8 | 51.3 | 67.8 | met |
-| ota_settling: worst full-scale multiply phase of one conversion, from the gap's end state | 40 ns | 23.9 | 25.3 | 24.8 | 18.5 | met |
-| ota_gain: open-loop DC gain | 70 dB | 74.8 | 72.2 | 75.7 | 74.6 | met |
-| ota_phase_margin, ota_cm_phase_margin | 60 deg | 65.8, 85.6 | 67.4, 84.9 | 70.0, 81.8 | 65.9, 85.8 | met |
-| bridge_bias_phase_margin | 60 deg | 82.3 | 83.9 | 78.3 | 82.0 | met |
-| startup: rails, bias, CMFB and vgh settled 6.2 us after the ramp starts | 1 | 1 | 1 | 1 | 1 | met |
-| noise: input-referred, estimate from .noise plus kT/C | 400 uV | 331.3 | 389.0 | 292.7 | 291.8 | met |
-| power: frame average at 1.8 V and 27 C | 2 mW | 0.86 | 0.69 | 0.69 | 0.85 | met |
-| logic_reset: unknown sequencer outputs after reset (Icarus) | 0 | 0 | | | | met |
+| function_tt, function: endpoint error of eight DC levels | 3 LSB | 0.52 | 0.99 | 2.07 | 1.50 | .ci/run, 313edad |
+| dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 0.71 to **3.48** (fails in sample 4) | | | | .ci/run, 313edad |
+| feedthrough_27c: 200 MHz hold feedthrough at 27 C after trim | -60 dB | -66.0 | -67.7 | -67.7 | -62.8 | signoff sim feedthrough, 3fa321a |
+| feedthrough: the same at 1.62/1.98 V and -40/125 C | -54 dB | -56.8 | -59.4 | -59.4 | -56.5 | signoff sim feedthrough, 3fa321a |
+| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 65.4 | 71.8 | 65.1 | 67.5 | .ci/run, 313edad |
+| ota_settling: worst full-scale multiply phase of one conversion | 40 ns | 23.9 | 25.3 | 24.8 | 18.5 | signoff sim ota_settle, ae3327a |
+| ota_gain: open-loop DC gain | 70 dB | 74.8 | 72.2 | 75.7 | 74.6 | signoff sim ota_loop, ae3327a |
+| ota_phase_margin, ota_cm_phase_margin | 60 deg | 65.8, 85.6 | 67.4, 84.9 | 70.0, 81.8 | 65.9, 85.8 | signoff sim ota_loop, ae3327a |
+| bridge_bias_phase_margin | 60 deg | 82.3 | 83.9 | 78.3 | 82.0 | signoff sim bridge_bias_loop, 3b357fc |
+| startup: rails, bias, CMFB and vgh settled 6.2 us after the ramp starts | 1 | 1 | 1 | 1 | 1 | signoff sim startup, 3b357fc |
+| noise: input-referred, estimate from .noise plus kT/C | 400 uV | 331.0 | 388.7 | 292.4 | 291.5 | .ci/run, d58e174 (stopped) |
+| power: frame average at 1.8 V and 27 C | 2 mW | 0.70 | 0.69 | 0.69 | 0.69 | signoff sim power, 3fa321a |
+| logic_reset: unknown sequencer outputs after reset (Icarus) | 0 | 0 | | | | .ci/run, 313edad |
 | model_match, sndr, ft_untrimmed, ft_trimmed (model) | | | | | | model not built |
 | logic_bench, flow_violations, setup_slack, hold_slack | | | | | | not built |
 
-The rows ota_settling, ota_gain, the two phase margins and noise come instead from
-`signoff sim signoff/azurite.toml BENCH --corner CORNER` runs of ota_settle, ota_loop and noise
-on 2026-12-21 after the ota's input pair became 64/0.25 um (schematic). ota_settle now converts
--0.55 V once through the whole circuit with the sequencer's RTL, and noise runs at the common
-mode of conversion with every kT/C at its real weight (doc/design_failures.rst). The other rows
-predate that change.
+The rows from `signoff sim` runs on the commits named were met again in the `.ci/run` of
+313edad, which kept no figures for them. The noise bench does not depend on the summing-node
+short that d58e174 withdrew for a test. Crossed corners and mismatch runs outside CI are in
+`doc/corners.rst`.
 
 The startup bench ramps vdd, ibias and clk from zero in 1 µs and releases reset 100 ns later.
 Its start-up time runs from the start of the ramp until vboost is within 3 % of 1.85 V and vgh
 within 10 mV of its final level, and by the end of the run the output common mode is within
-50 mV of 0.9 V as well. The datasheet quotes 5.6 µs, which covers the slowest case.
+50 mV of 0.9 V as well. The datasheet will quote 5.6 µs, which covers the slowest case
+(`signoff sim startup` at each corner, commit 3b357fc).
 
 | Corner | inputs at zero | inputs, vcm and references up before the ramp |
 |---|---|---|
@@ -125,11 +126,9 @@ into `doc/crossed/`, and `make mismatch` runs feedthrough, each sample after its
 search, and the comparator bench for five mismatch samples at tt into `doc/mismatch/`.
 `make layout` draws and extracts the sampler, and `make picture` renders `doc/sampler_layout.png`.
 
-`make convert` takes about 13 CPU-minutes. The `.ci/run` of 2026-12-21 took 42.5 minutes on
-8 cores and 295 CPU-minutes in all, of which the nine whole-circuit runs of eight conversions
-took 129, so a 2-core machine would need about 2.5 hours. A repeat on the same design gave the
-same figures in 45.3 minutes and 318 CPU-minutes. Both budgets are missed and stand in
-`signoff/pending`.
+`make convert` took 14.5 minutes at tt beside other runs (commit bdd5121). The `.ci/run` of 2026-12-21 on commit 313edad took
+42.4 minutes on 8 cores and 312 CPU-minutes in all, so a 2-core machine would need about
+2.6 hours against CI's 2. Both budgets are missed and stand in `signoff/pending`.
 
 ## Layout of the repository
 
