@@ -286,8 +286,10 @@ Sampler transfer error under mismatch
    3.22 LSB with the earlier bridge_bias, sampler and ota netlists, so none of the other changes
    of the session caused it. Withdrawing the short was tried (commit d58e174), and its .ci/run
    gave 3.44 LSB for function at ss_cold and 2.93 LSB at tt before it was stopped, so the short
-   stays. The cause of the sampler's error under mismatch is not found yet, and dc_mismatch fails
-   in CI until it is mended.
+   stays. The same sample with the trim at code 14 or 15, the null of the typical corner, gave
+   2.33 LSB, so the error grows with the bridge imbalance that an untrimmed part keeps: code 0
+   lies two steps off the typical null. Centring the trim range on the typical null is the next
+   step, and dc_mismatch fails in CI until the sampler is mended.
 
 Falling-edge strobe
    Moving the comparator strobe half a period after the sampling set opens, to keep kick-back
