@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from printed import figure
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / 'benches' / 'noise_budget.py'
 CASES = ROOT / 'tests' / 'cases'
@@ -19,14 +21,6 @@ SAMPLE_UV = math.sqrt(2 * KT / 600e-15) * 1e6
 
 def run(*args, env=None):
     return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True, env=env)
-
-
-def figure(result, name):
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(' = ')
-        if key == name:
-            return float(value)
-    raise AssertionError('%s not printed: %r' % (name, result.stdout))
 
 
 def test_known_budget():

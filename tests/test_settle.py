@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from printed import figure
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / 'benches' / 'settle.py'
 CASES = ROOT / 'tests' / 'cases'
@@ -26,14 +28,6 @@ def expected_ns(rail, final, tau):
 
 def run(*args, env=None):
     return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True, env=env)
-
-
-def figure(result, name):
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(' = ')
-        if key == name:
-            return float(value)
-    raise AssertionError('%s not printed: %r' % (name, result.stdout))
 
 
 def test_slower_second_phase_is_the_worst():
