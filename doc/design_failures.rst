@@ -288,8 +288,11 @@ Sampler transfer error under mismatch
    gave 3.44 LSB for function at ss_cold and 2.93 LSB at tt before it was stopped, so the short
    stays. The same sample with the trim at code 14 or 15, the null of the typical corner, gave
    2.33 LSB, so the error grows with the bridge imbalance that an untrimmed part keeps: code 0
-   lies two steps off the typical null. Centring the trim range on the typical null is the next
-   step, and dc_mismatch fails in CI until the sampler is mended.
+   lies two steps off the typical null. The fix lengthens the fixed part of r in both bridges from
+   2.02 to 2.1 um (373 to 382 ohm), so the reset code 0 now sits at the typical null (the tt search
+   keeps code 1, -66.39 dB, with code 0 at -65.87 dB). With it the five samples give 0.84 to
+   2.48 LSB, and function gives 1.00, 0.99, 1.48 LSB at tt, ss_hot and ss_cold (signoff sim
+   dc_levels, schematic, before the CI run).
 
 Falling-edge strobe
    Moving the comparator strobe half a period after the sampling set opens, to keep kick-back
