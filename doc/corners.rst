@@ -63,19 +63,28 @@ Crossed corners
      - fs_cold
    * - sampler_ac
      - track bandwidth, gain at 246.948 MHz
-     - 171 MHz, -4.88 dB
+     - 168 MHz, -4.98 dB
+     - ff_cold_passives_high
+   * - feedthrough
+     - feedthrough_27c, feedthrough (after each corner's own trim)
+     - -57.58 dB, -53.46 dB (both missed)
      - ff_cold_passives_high
    * - switches
      - largest mdac switch resistance
      - 411 ohm
      - ss_cold_passives_low
 
-Nothing failed in these four benches. The ota's DC gain at ff_hot (70.15 dB) and with the
+feedthrough misses both of its rows at ff_cold_passives_high, where the trim search ends at the
+lowest conductance code, and three other crossed corners end at the highest one (codes 11 and 7
+elsewhere). The replica of bridge_bias does not follow the bridge across the n and p skews and
+the passives, so the 16 trim steps do not span the spread. The miss stands in
+``signoff/pending``. Nothing failed in the other benches. The ota's DC gain at ff_hot (70.15 dB) and with the
 passives low at ss_cold (70.23 dB) keeps almost no margin to the 70 dB limit, as ss_hot does
 among the locked corners. ota_loop and switches ran on commit bdd5121, after the ota's input pair became 64/0.25 um, and
 bridge_bias_loop and sampler_ac on commit 2512f88, after the bridge_bias slew assist and the
-drawn sampler's schematic changes were merged. The crossed runs of feedthrough, boost and the
-comparator were started and stopped unfinished, and stand in ``signoff/pending``.
+drawn sampler's schematic changes were merged. sampler_ac and feedthrough ran again on commit
+914ea7f, after the trim centring. The crossed runs of the boost and the comparator are not
+recorded yet, and stand in ``signoff/pending``.
 
 Mismatch
 --------
