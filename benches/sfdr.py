@@ -3,7 +3,9 @@
 Each sample is the differential ota output at a rising edge of strobe. The last SAMPLES of them
 hold CYCLES input periods exactly, so the record is coherent and needs no window. The same is
 measured on the voltage held across the sampling capacitors, read HELD_DELAY after each falling
-edge of bs, before the transfer switches close; its figures carry the prefix held_.
+edge of bs, before the transfer switches close; its figures carry the prefix held_. The deck
+starts the summing nodes from leakage, so a record over which their common mode still moves by
+more than SUM_DRIFT fails.
 """
 
 import argparse
@@ -16,6 +18,7 @@ import waveform
 SAMPLES = 64
 CYCLES = 2023
 HELD_DELAY = 20e-9
+SUM_DRIFT = 0.02
 
 
 def folded_bin(harmonic, cycles, samples):
@@ -57,6 +60,25 @@ def held_samples(columns, count):
     return numpy.array([waveform.at(time, columns["outp"], edge) - waveform.at(time, columns["outn"], edge) for edge in edges[-count:]])
 
 
+def summing_levels(columns, count):
+    """Summing-node common mode at the end of the record, and the largest departure from it.
+
+    The level moves with the held sample by a few millivolts, so the end level is the mean of the
+    last eighth of the record.
+    """
+    time, logic = columns["time"], float(numpy.median(columns["vdd"])) / 2
+    edges = waveform.crossings(time, columns["strobe"], logic, rising=True)
+    if len(edges) < count:
+        raise waveform.WaveformError(f"{len(edges)} strobes found, {count} are needed")
+    levels = numpy.array([waveform.at(time, columns["sumcm"], edge) for edge in edges[-count:]])
+    final = float(numpy.mean(levels[-max(count // 8, 1):]))
+    spread = float(numpy.max(numpy.abs(levels - final)))
+    if spread > SUM_DRIFT:
+        raise waveform.WaveformError(f"the summing-node common mode departs by {spread * 1e3:.1f} mV from its final "
+                                     f"{final * 1e3:.1f} mV during the record, so the record does not start in steady state")
+    return {"sum_cm_mv": final * 1e3, "sum_cm_spread_mv": spread * 1e3}
+
+
 def capacitor_samples(columns, count):
     time, logic = columns["time"], float(numpy.median(columns["vdd"])) / 2
     edges = waveform.crossings(time, columns["bs"], logic, rising=False) + HELD_DELAY
@@ -73,11 +95,12 @@ def main(argv):
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args(argv[1:])
     try:
-        names = ["vdd", "strobe", "bs", "outp", "outn", "heldp", "heldn"]
+        names = ["vdd", "strobe", "bs", "outp", "outn", "heldp", "heldn", "sumcm"]
         columns = waveform.read(waveform.run_file("sfdr.data", [argv[0], *[args.file] * bool(args.file)]), names)
         figures = measure(held_samples(columns, args.samples), args.cycles)
         held = measure(capacitor_samples(columns, args.samples), args.cycles)
         figures.update({f"held_{name}": held[name] for name in ("sfdr_db", "hd2_db", "hd3_db", "tone_mv")})
+        figures.update(summing_levels(columns, args.samples))
     except waveform.WaveformError as error:
         waveform.fail(str(error))
     for name, value in figures.items():

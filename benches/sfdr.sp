@@ -2,8 +2,10 @@
 
 .include ../spice/azurite_adc.spice
 
-* 7.8125 MS/s is 16 clk periods a sample; 64 samples hold 2023 input periods
-.param tclk=8n tcycle={16*tclk} tstart=256n samples=68
+* 7.8125 MS/s is 16 clk periods a sample; 64 samples hold 2023 input periods. The CMFB takes
+* about nine samples to bring the outputs up from where the operating point leaves them, so the
+* record follows twelve samples of warm-up.
+.param tclk=8n tcycle={16*tclk} tstart=256n samples=76
 .param fin={2023/64/tcycle} amplitude=0.25 cmi=0.9 tedge=100p
 .param high={vdd}
 
@@ -82,21 +84,23 @@ cwire_outp outp vss 15f
 cwire_outn outn vss 15f
 
 * start from the regulated rail, so the bridge loop is settled for the whole record;
-* start-up from zero is the startup bench's
+* start-up from zero is the startup bench's. The summing nodes start where leakage puts them,
+* so sfdr.py fails the run if their common mode still moves during the record.
 .ic v(vboost)=1.85
 
 .options klu
 .tran 0.2n {tstart+samples*tcycle+2*tclk}
 
 .control
-save vdd ck bs outp outn xsampler.b2p xsampler.b2n xsampler.botp xsampler.botn
+save vdd ck bs outp outn sump sumn xsampler.b2p xsampler.b2n xsampler.botp xsampler.botn
 run
 let strobe = v(ck)
 let heldp = v(xsampler.b2p) - v(xsampler.botp)
 let heldn = v(xsampler.b2n) - v(xsampler.botn)
+let sumcm = (v(sump) + v(sumn)) / 2
 set wr_singlescale
 set wr_vecnames
-wrdata sfdr.data vdd strobe bs outp outn heldp heldn
+wrdata sfdr.data vdd strobe bs outp outn heldp heldn sumcm
 .endc
 
 .end

@@ -24,10 +24,11 @@ def record(spurs=(), amplitude=0.45, count=SAMPLES):
     return values
 
 
-def write_run(path, values, warmup=4, strobe_polarity=1, held=None):
+def write_run(path, values, warmup=4, strobe_polarity=1, held=None, sum_drift=0.0):
     """A wrdata file in which the output holds each sample from 20 ns before its strobe to 4 ns after it.
 
     bs falls 80 ns before each strobe, and the capacitors hold held (else values) for 24 ns after that.
+    The summing-node common mode starts at 0.85 V and moves by sum_drift over the file.
     """
     step = 1e-9
     held = values if held is None else held
@@ -52,8 +53,9 @@ def write_run(path, values, warmup=4, strobe_polarity=1, held=None):
         heldp[charged], heldn[charged] = held[index] / 2, -held[index] / 2
     if strobe_polarity < 0:
         strobe = 1.8 - strobe
-    rows = numpy.column_stack([time, numpy.full_like(time, 1.8), strobe, bs, outp, outn, heldp, heldn])
-    path.write_text("time vdd strobe bs outp outn heldp heldn\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    sumcm = 0.85 + sum_drift * time / time[-1]
+    rows = numpy.column_stack([time, numpy.full_like(time, 1.8), strobe, bs, outp, outn, heldp, heldn, sumcm])
+    path.write_text("time vdd strobe bs outp outn heldp heldn sumcm\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     return path
 
 
@@ -127,3 +129,19 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails():
     done = run(ROOT / "tests/cases/garbled.data")
     assert done.returncode != 0
+
+
+def test_summing_level_and_spread_over_the_record(tmp_path):
+    done = run(write_run(tmp_path / "sfdr.data", record([(2, 57)]), sum_drift=0.015))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    span = 0.015 * 1e3 / (SAMPLES + 4 + 1)
+    # the last eighth is strobes 60 to 67 of the file, the first record strobe is strobe 4
+    assert found["sum_cm_mv"] == pytest.approx(850 + span * 64.0, abs=0.05)
+    assert found["sum_cm_spread_mv"] == pytest.approx(span * 59.5, abs=0.05)
+
+
+@pytest.mark.parametrize("drift", [0.03, -0.03])
+def test_summing_nodes_moving_over_the_record_fail(tmp_path, drift):
+    done = run(write_run(tmp_path / "sfdr.data", record([(2, 57)]), sum_drift=drift))
+    assert done.returncode != 0 and "steady state" in done.stderr
