@@ -1,4 +1,4 @@
-"""The sfdr deck's phase sources against the sequencer's own schedule.
+"""The phase sources of the sfdr and hold_timing decks against the sequencer's own schedule.
 
 The deck repeats a 16-period cycle. Its periods 0 to 11 must equal the RTL's periods 0 to 11 of
 a conversion frame, and its periods 12 to 15 the RTL's four track periods before the sampling
@@ -125,8 +125,9 @@ def test_rtl_schedule_has_its_sampling_instant(rtl):
     assert rtl[10]["ck"] == 1 and sum(rtl[period]["ck"] for period in range(-16, 12)) == 1
 
 
-def test_deck_follows_the_rtl(rtl):
-    assert mismatches(DECK.read_text(), rtl) == []
+@pytest.mark.parametrize("deck", ["sfdr.sp", "hold_timing.sp"])
+def test_deck_follows_the_rtl(rtl, deck):
+    assert mismatches((ROOT / "benches" / deck).read_text(), rtl) == []
 
 
 def test_a_shifted_edge_is_found(rtl):
