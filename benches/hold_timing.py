@@ -1,11 +1,12 @@
 """Hold feedthrough in the converter's own hold timing, from the captures that hold_timing.sp writes.
 
-Each recorded cycle is read at its strobe (the ota output after the hold transfer) and 20 ns after
-its sampling instant (the voltage held across the sampling capacitors). In the frozen cycles the
-input carries no signal during the hold, so their captures fit capture = gain * held + offset.
-What the live cycles capture beyond that fit is the feedthrough, a sinusoid in the tone's phase
-at the sampling instant, whose amplitude is taken by a least-squares fit and referred to the
-differential input amplitude.
+Each recorded cycle is read at its strobe (the ota output after the hold transfer). The capture
+depends only on the input at the sampling instant and on the top plates at the end of the hold,
+so in the frozen cycles, whose input carries no signal during the hold, it is a sinusoid in the
+tone's phase at the sampling instant, and in the live cycles the feedthrough adds another. Both
+are fitted by least squares, and their difference is referred to the differential input
+amplitude and to the transfer gain, the captured amplitude over the held one (read 1 ns after
+the sampling instant, before the floating bottom plates follow the top plates far).
 """
 
 import argparse
@@ -19,8 +20,9 @@ import waveform
 TONE_HZ = 200e6
 CYCLE = 128e-9
 INPUT_AMPLITUDE = 0.5
-SAMPLES = 10
-HELD_DELAY = 20e-9
+SAMPLES = 20
+HELD_DELAY = 1e-9
+FREEZE_READ = 10e-9
 
 
 def captures(columns, count):
@@ -28,7 +30,8 @@ def captures(columns, count):
     time, logic = columns["time"], float(numpy.median(columns["vdd"])) / 2
     strobes = waveform.crossings(time, columns["strobe"], logic, rising=True)
     instants = waveform.crossings(time, columns["bs"], logic, rising=False)
-    instants = instants[instants + HELD_DELAY <= time[-1]]
+    # a sampling instant counts once the strobe after its hold transfer is in the record
+    instants = instants[(instants + FREEZE_READ <= time[-1]) & (len(strobes) > 0) & (instants < (strobes[-1] if len(strobes) else 0))]
     if len(strobes) < count or len(instants) < count:
         raise waveform.WaveformError(f"{len(strobes)} strobes and {len(instants)} sampling instants found, {count} of each are needed")
     rows = []
@@ -39,9 +42,18 @@ def captures(columns, count):
         strobe = after[0]
         held = waveform.at(time, columns["heldp"], instant + HELD_DELAY) - waveform.at(time, columns["heldn"], instant + HELD_DELAY)
         capture = waveform.at(time, columns["outp"], strobe) - waveform.at(time, columns["outn"], strobe)
-        frozen = waveform.at(time, columns["freeze"], instant + HELD_DELAY) > 0.5
+        frozen = waveform.at(time, columns["freeze"], instant + FREEZE_READ) > 0.5
         rows.append((instant, held, capture, frozen))
     return rows
+
+
+def sinusoid(phase, values):
+    """Least-squares (cosine, sine, mean) of values against the tone's phase, and the rms misfit."""
+    basis = numpy.column_stack([numpy.cos(phase), numpy.sin(phase), numpy.ones_like(phase)])
+    if numpy.linalg.matrix_rank(basis) < 3:
+        raise waveform.WaveformError("the cycles see the tone at too few phases")
+    terms, *_ = numpy.linalg.lstsq(basis, values, rcond=None)
+    return terms, float(numpy.sqrt(numpy.mean((values - basis @ terms) ** 2)))
 
 
 def fit(rows, tone=TONE_HZ, amplitude=INPUT_AMPLITUDE):
@@ -49,28 +61,31 @@ def fit(rows, tone=TONE_HZ, amplitude=INPUT_AMPLITUDE):
     live = [row for row in rows if not row[3]]
     if len(frozen) < 3 or len(live) < 3:
         raise waveform.WaveformError(f"{len(frozen)} frozen and {len(live)} live cycles found, at least 3 of each are needed")
-    held = numpy.array([row[1] for row in frozen])
-    if numpy.ptp(held) < 0.05:
-        raise waveform.WaveformError("the frozen cycles hold nearly the same voltage, so the transfer gain can't be fitted")
-    gain, offset = numpy.polyfit(held, numpy.array([row[2] for row in frozen]), 1)
+
     # the tone's phase from the deck's exact cycle, so that edge jitter does not smear the fit
     first = rows[0][0]
-    counts = numpy.round((numpy.array([row[0] for row in live]) - first) / CYCLE)
-    if numpy.max(numpy.abs(numpy.array([row[0] for row in live]) - first - counts * CYCLE)) > 1e-9:
-        raise waveform.WaveformError("the sampling instants are not whole cycles of 128 ns apart")
-    phase = 2 * math.pi * tone * (first + counts * CYCLE)
-    excess = numpy.array([row[2] - gain * row[1] - offset for row in live])
-    basis = numpy.column_stack([numpy.cos(phase), numpy.sin(phase)])
-    if numpy.linalg.matrix_rank(basis) < 2:
-        raise waveform.WaveformError("the live cycles see the tone at too few phases")
-    (inphase, quadrature), *_ = numpy.linalg.lstsq(basis, excess, rcond=None)
-    residual = excess - basis @ numpy.array([inphase, quadrature])
-    scale = abs(gain) * amplitude
+
+    def phases(group):
+        instants = numpy.array([row[0] for row in group])
+        counts = numpy.round((instants - first) / CYCLE)
+        if numpy.max(numpy.abs(instants - first - counts * CYCLE)) > 1e-9:
+            raise waveform.WaveformError("the sampling instants are not whole cycles of 128 ns apart")
+        return 2 * math.pi * tone * (first + counts * CYCLE)
+
+    frozen_phase, live_phase = phases(frozen), phases(live)
+    frozen_terms, frozen_misfit = sinusoid(frozen_phase, numpy.array([row[2] for row in frozen]))
+    live_terms, live_misfit = sinusoid(live_phase, numpy.array([row[2] for row in live]))
+    held_terms, _ = sinusoid(frozen_phase, numpy.array([row[1] for row in frozen]))
+    held = math.hypot(*held_terms[:2])
+    if held < 0.05:
+        raise waveform.WaveformError("the held voltage hardly follows the tone, so the transfer gain can't be taken")
+    gain = math.hypot(*frozen_terms[:2]) / held
+    scale = gain * amplitude
     return {
-        "ft_timing_db": waveform.decibels(math.hypot(inphase, quadrature) / scale),
-        "ft_timing_residual_db": waveform.decibels(float(numpy.sqrt(numpy.mean(residual ** 2))) / scale),
-        "hold_gain": float(gain),
-        "hold_offset_mv": float(offset) * 1e3,
+        "ft_timing_db": waveform.decibels(math.hypot(*(live_terms[:2] - frozen_terms[:2])) / scale),
+        "ft_timing_residual_db": waveform.decibels(max(frozen_misfit, live_misfit) / scale),
+        "hold_gain": gain,
+        "hold_offset_mv": float(frozen_terms[2]) * 1e3,
     }
 
 

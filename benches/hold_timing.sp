@@ -4,7 +4,7 @@
 
 * 7.8125 MS/s as in sfdr. 200 MHz is 25.6 input periods a cycle, so five cycles see the hold at
 * five phases 72 degrees apart.
-.param tclk=8n tcycle={16*tclk} tstart=256n warmup=12 samples=10 samples_total={warmup+samples}
+.param tclk=8n tcycle={16*tclk} tstart=256n warmup=12 samples=20 samples_total={warmup+samples}
 .param fin=200e6 amplitude=0.25 cmi=0.9 tedge=100p tfreeze=4n
 .param high={vdd}
 

@@ -15,10 +15,10 @@ PERIOD = 128e-9
 TONE = 200e6
 
 
-def write_run(path, feedthrough_db, gain=1.02, offset=0.003, angle=0.7, cycles=22, live_first=True, step=0.5e-9):
+def write_run(path, feedthrough_db, gain=1.02, offset=0.003, angle=0.7, cycles=32, live_first=True, step=0.5e-9):
     """A wrdata file of cycles that sample at k * PERIOD + 40 ns, hold 20 ns later and strobe 80 ns later.
 
-    The last ten cycles alternate between live and frozen; the live ones capture the feedthrough
+    The last twenty cycles alternate between live and frozen; the live ones capture the feedthrough
     of a 0.5 V tone at the given level on top of gain * held + offset.
     """
     time = numpy.arange(0, PERIOD * cycles + 20e-9, step)
@@ -32,8 +32,8 @@ def write_run(path, feedthrough_db, gain=1.02, offset=0.003, angle=0.7, cycles=2
     amplitude = 0.5 * 10 ** (feedthrough_db / 20)
     for index in range(cycles):
         instant = index * PERIOD + 40e-9
-        recorded = index >= cycles - 10
-        frozen = recorded and ((index - (cycles - 10)) % 2 == (0 if not live_first else 1))
+        recorded = index >= cycles - 20
+        frozen = recorded and ((index - (cycles - 20)) % 2 == (0 if not live_first else 1))
         held = 0.3 * math.sin(2 * math.pi * TONE * instant - 0.4)
         capture = gain * held + offset
         if not frozen:
@@ -83,20 +83,28 @@ def test_a_negative_gain_is_referred_by_its_size(tmp_path):
     done = run(write_run(tmp_path / "hold_timing.data", -60, gain=-0.98))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["hold_gain"] == pytest.approx(-0.98, abs=1e-3)
+    assert found["hold_gain"] == pytest.approx(0.98, abs=1e-3)
     assert found["ft_timing_db"] == pytest.approx(-60, abs=0.1)
 
 
-def test_frozen_flags_swapped_give_another_answer():
-    rows = [(k * PERIOD + 40e-9, 0.3 * math.sin(k), 1.02 * 0.3 * math.sin(k) + (k % 2 == 0) * 1e-3 * math.cos(2 * math.pi * TONE * (k * PERIOD + 40e-9)), k % 2 == 1)
-            for k in range(10)]
-    right = hold_timing.fit(rows)["ft_timing_db"]
-    wrong = hold_timing.fit([(t, h, c, not f) for t, h, c, f in rows])["ft_timing_db"]
-    assert abs(right - wrong) > 3
+def test_feedthrough_in_the_frozen_cycles_counts_against_the_live_ones():
+    rows = []
+    for k in range(10):
+        instant = k * PERIOD + 40e-9
+        held = 0.3 * math.sin(2 * math.pi * TONE * instant)
+        extra = 1e-3 * math.cos(2 * math.pi * TONE * instant)
+        rows.append((instant, held, 1.02 * held + extra * (1 if k % 2 == 0 else 0.5), k % 2 == 1))
+    assert hold_timing.fit(rows)["ft_timing_db"] == pytest.approx(20 * math.log10(0.5e-3 / 1.02 / 0.5), abs=0.1)
+
+
+def test_a_run_without_frozen_cycles_fails():
+    rows = [(k * PERIOD, 0.3 * math.sin(k), 0.3 * math.sin(k), False) for k in range(10)]
+    with pytest.raises(hold_timing.waveform.WaveformError, match="0 frozen"):
+        hold_timing.fit(rows)
 
 
 def test_too_few_cycles_fail(tmp_path):
-    done = run(write_run(tmp_path / "hold_timing.data", -60, cycles=6))
+    done = run(write_run(tmp_path / "hold_timing.data", -60, cycles=12))
     assert done.returncode != 0 and "needed" in done.stderr
 
 
