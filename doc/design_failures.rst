@@ -389,3 +389,22 @@ sfdr record taken during start-up
    the bridge loop was still settling through the whole record and its residue mixed into the
    held samples (5 to 29 dB). The bench now starts from the regulated rail, and ss_hot gives
    64.8 dB.
+
+sfdr record taken during the CMFB's settling
+   The sfdr deck starts from an operating point that leaves the ota outputs at about 0.16 V and
+   the summing nodes at 0.58 V, and the CMFB takes about nine samples to bring them to 0.88 and
+   0.85 V. With four samples of warm-up the first five samples of the record were taken while
+   the summing-node common mode still rose from 0.81 V (signoff sim sfdr at tt, schematic). The
+   deck now runs twelve samples of warm-up, and sfdr.py fails a record over which the
+   summing-node common mode departs by more than 20 mV from its final level.
+
+Held voltage as a stand-in for the sampled input
+   The first hold_timing measurement referred each capture to the voltage held across Cs 20 ns
+   after the sampling instant and gave -22.7 dB at tt. Once the bottom plates float, they follow
+   the top plates by the share of their own capacitance, and the top plates keep tracking the
+   input until the bridges close, so that voltage is no measure of the sampled charge and
+   differs between live and frozen cycles. The capture depends only on the input at the
+   sampling instant and on the top plates at the end of the hold, so the measurement now fits
+   the live and the frozen captures as sinusoids in the tone's phase at the sampling instant and
+   takes their difference (-64.3 dB at tt with ten cycles, against -65.87 dB from the static
+   bench at the reset code).
