@@ -100,12 +100,18 @@ sample after its own trim search at 1.8 V and 27 C.
    * - trim code chosen
      - 1 to 14
    * - untrimmed, 27 C
-     - -67.1 to -53.2 dB
+     - -66.4 to -54.7 dB
    * - after trim, 27 C
-     - -67.7 to -59.4 dB
+     - -69.3 to -60.7 dB
 
-One sample of five stays at -59.4 dB after its trim, above the -60 dB of feedthrough_27c, so
-the trim's 16 steps do not cover the spread of the bridge under mismatch with margin. The spread
-of the ota offset shows in the residue offset that dc_levels prints for each mismatch sample:
--6.2 to +10.7 mV per multiply phase in the CI run of commit 313edad. The comparator's trip point
-under mismatch was not run, and stands in ``signoff/pending``.
+These figures are from commit 914ea7f, in which the reset code sits at the typical null. Every
+sample meets the -60 dB of feedthrough_27c after its own trim, the worst by 0.7 dB, and the
+chosen codes spread over 14 of the 16 steps, so the trim range has little to spare under
+mismatch. The spread of the ota offset shows in the residue offset that dc_levels prints for
+each mismatch sample: -7.5 to +12.3 mV per multiply phase (signoff sim dc_levels at tt with five
+samples, commit 914ea7f).
+
+The comparator bench with five mismatch samples at tt (doc/mismatch/comparator.txt) gives trip
+points from -5.6 to +7.9 mV (sigma 5.0 mV) about the threshold, against the +-140 mV that the
+redundant decisions correct, and no wrong decision in any sample for residues 170 mV or more
+from a threshold.
