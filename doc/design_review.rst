@@ -143,6 +143,18 @@ Findings
        the mdac sets and both comparators as the load. Every multiply phase that ends at a
        residue of 280 mV or more is read, and the worst is the figure.
      - ota_settle (schematic): 23.9, 25.3, 24.8 and 18.5 ns at tt, ss_hot, ss_cold and ff_cold (limit 40 ns), each the worst of four or five full-scale phases. tests/test_settle.py covers the measurement.
+   * - R15
+     - The feedthrough bench holds bs, br and bt static and reads the bridge output, while in
+       conversion the bridges close 48 ns before the capture and their gate charge sags vgh and
+       kicks the switch body net, so the figure need not be the converter's.
+     - major
+     - hold_timing.sp runs the sampler, the ota and set A on the RTL's schedule with a 200 MHz
+       tone, and in every other recorded cycle drops the differential input to zero from 4 ns
+       after the sampling instant to the next track. The difference between the live and the
+       frozen captures at the strobe, fitted as sinusoids in the tone's phase, is the feedthrough
+       in the converter's own timing (benches/hold_timing.py, tests/test_hold_timing.py). The
+       circuit fix for the kick is not made yet.
+     - signoff sim hold_timing (schematic, reset code, ten live and ten frozen cycles): -67.6 dB at tt and -64.3 dB at ff_cold, with fit misfits of -71.0 and -65.6 dB, against -65.9 dB from the static bench at tt. The capture noise is too close to the figure for the 2 dB comparison, so the row stays open in signoff/pending (bench:feedthrough_in_timing).
    * - R16
      - The sfdr deck drove cm1 and cm2 with an 8-period repeat, so both CMFB phases were on
        together from the second cycle and every sfdr figure was void.
@@ -151,7 +163,7 @@ Findings
        in Icarus and compares each control in each period of the deck's cycle, with cases that
        shift an edge, overlap the CMFB phases or drop a control. sfdr.py prints HD2 and HD3 of
        the voltage held across the sampling capacitors as well as at the ota output.
-     - sfdr in the .ci/run of 2026-12-21 on commit 313edad (schematic sampler): 65.4, 71.8, 65.1 and 67.5 dB at tt, ss_hot, ss_cold and ff_cold (54.9, 64.8, 51.3 and 67.8 dB with the old phases), HD3 at the ota output -65.4 dB at tt and across the held capacitors -71.2 dB, so the largest spur at tt arises in the hold transfer and not in tracking. tests/test_sfdr_schedule.py passes.
+     - sfdr in the .ci/run of 2026-12-21 on commit 313edad (schematic sampler): 65.4, 71.8, 65.1 and 67.5 dB at tt, ss_hot, ss_cold and ff_cold (54.9, 64.8, 51.3 and 67.8 dB with the old phases), HD3 at the ota output -65.4 dB at tt and across the held capacitors -71.2 dB, so the largest spur at tt arises in the hold transfer and not in tracking. tests/test_sfdr_schedule.py passes. The 0.2 ns step limit was checked at tt against 0.5 and 0.1 ns: sfdr 61.6 and 66.1 dB and held HD3 -56.5 and -70.6 dB (65.4 and -71.2 dB at 0.2 ns), so 0.2 ns stays. The record then began while the CMFB still brought the outputs up (design failure 'sfdr record taken during the CMFB's settling'); with twelve samples of warm-up and the steady-state check, sfdr at tt is 65.9 dB (signoff sim sfdr, commit d5f207e).
    * - R17
      - The noise bench ran .noise with cm2 tied low, so leakage set the CMFB node and the outputs
        sat at 0.068 V at tt and 1.60 V at ss_hot. Its ota share at ss_hot was half of
