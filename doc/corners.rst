@@ -65,6 +65,10 @@ Crossed corners
      - track bandwidth, gain at 246.948 MHz
      - 168 MHz, -4.98 dB
      - ff_cold_passives_high
+   * - comparator
+     - wrong decisions, worst resolve time, trip point
+     - none, 1.37 ns, -1.4 to +2.1 mV
+     - ss_cold_passives_low, ff_cold_passives_high
    * - feedthrough
      - feedthrough_27c, feedthrough (after each corner's own trim)
      - -57.58 dB, -53.46 dB (both missed)
@@ -83,8 +87,8 @@ passives low at ss_cold (70.23 dB) keeps almost no margin to the 70 dB limit, as
 among the locked corners. ota_loop and switches ran on commit bdd5121, after the ota's input pair became 64/0.25 um, and
 bridge_bias_loop and sampler_ac on commit 2512f88, after the bridge_bias slew assist and the
 drawn sampler's schematic changes were merged. sampler_ac and feedthrough ran again on commit
-914ea7f, after the trim centring. The crossed runs of the boost and the comparator are not
-recorded yet, and stand in ``signoff/pending``.
+914ea7f, after the trim centring, and the comparator on commit edaf772. The crossed run of the
+boost is not recorded yet, and stands in ``signoff/pending``.
 
 Mismatch
 --------
