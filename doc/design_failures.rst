@@ -277,6 +277,15 @@ Summing-node difference left by the s-plate release
    the eight levels from 2.44 to 0.52 LSB, with 0.99, 2.07 and 1.50 LSB at ss_hot, ss_cold and
    ff_cold (signoff sim dc_levels at each corner, schematic).
 
+Trim range at the crossed corners
+   At ff transistors with the passives high, -40 C and 1.98 V, the trim search ends at the
+   lowest conductance code and feedthrough_27c is -57.6 dB, and three other crossed corners end
+   at the highest code (make crossed, schematic, commit 914ea7f). bridge_bias holds the replica
+   gate equal to the replica resistor, but the replica's share of NMOS and PMOS conductance is not
+   the bridge's, and the res_high_po corners move r against both, so the null moves by more than
+   the 16 steps of 1.5 % span. Not fixed yet: a wider trim step or a replica that splits its
+   conductance as the bridge does are the candidates (signoff/pending).
+
 Sampler transfer error under mismatch
    The .ci/run of 2026-12-21 on commit 313edad, with the summing-node short, failed dc_mismatch:
    sample 4 gave 3.48 LSB (the others 0.71 to 1.76 LSB). In that sample the hold transfer alone
