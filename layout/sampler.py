@@ -27,7 +27,7 @@ STUB = 40
 TRACK = 100
 TRACK_PITCH = 180
 SPINE = 100
-SPINE_PITCH = 200
+SPINE_STEP = 300
 GAP = 240
 
 # spines from left to right, the bridge outputs first
@@ -36,6 +36,10 @@ CAP_NETS = ["vcm", "gbs", "gbs_b", "gbt", "gbt_b", "vdd", "vss"]
 
 # the two sides' bottom-plate, summing and bridge-output tracks are drawn equally long
 PAIRS = [("botp", "botn"), ("sump", "sumn"), ("b2p", "b2n")]
+
+# signal-path tracks, each between two shield tracks in its channel
+QUIET = ["a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n", "botp", "botn", "sump", "sumn"] + [
+    "t%s%s%d" % (stage, side, bit) for stage in "12" for bit in range(4) for side in "pn"]
 
 
 def um(value):
@@ -314,7 +318,9 @@ def main():
                         "w %g l %.3f nx 5 snake 1 guard 0" % (device["w"], (device["l"] + 3.64) / 5))
             return ("sky130_fd_pr__res_high_po_" + tag, "w %g l %g nx 1 guard 0" % (device["w"], device["l"]))
         if "cap_mim" in model:
-            return (model, "w %g l %g" % (device["w"], device["l"]))
+            # Magic extracts the metal4 over the top-plate contact as parallel capacitance to the
+            # bottom plate (13.6 fF a 300 fF unit at full cover), so the contact is kept narrow
+            return (model, "w %g l %g ccov 10" % (device["w"], device["l"]))
         nf = device["nf"]
         return (model, "w %g l %g nf %d m 1 guard 0 topc 1 botc %d" % (device["w"] / nf, device["l"], nf, nf > 1))
 
@@ -575,13 +581,19 @@ def floorplan(b, dummy_resistor):
     order = spine_sequence({n for n in in_caps if count[n] > 1})
     width = max(max(r.width for r in left_stack), max(x for ch in left for t in ch["tracks"] for x in t["xs"]))
     spine_x = width + um(3.0)
-    reach = {net: spine_x + k * SPINE_PITCH for k, net in enumerate(order)}
+    # every spine lies between two vss shields, so no two spines couple
+    reach = {net: spine_x + (2 * k + 1) * SPINE_STEP for k, net in enumerate(order)}
+    shields = [spine_x + 2 * k * SPINE_STEP for k in range(len(order) - 1)]
     tab_x = [x for net, x, y, d, kind in crow.ends if kind == "metal4"]
     jumpers = assign_jumpers(left, {n for n in count if count[n] > 1 and n not in in_caps}, tab_x, width)
     reach.update(jumpers)
     right_edge = max(r.width for r in cap_rows) + um(2.0)
     for channel in left + upper:
         extend_tracks(channel, reach, right_edge, {"sump", "sumn"})
+    for channel in left:
+        add_shields(channel, "vss", reach)
+    for channel in upper:
+        add_shields(channel, "vcm", {"vcm": guards[0]})
     place(left_stack, left, margins, 0)
     top = max([t["y"] for t in left[-1]["tracks"]] + [crow.y + crow.extent()[3]])
     place(cap_rows, upper, {"caps": (um(6.0), um(2.5))}, top + um(6.0))
@@ -590,16 +602,30 @@ def floorplan(b, dummy_resistor):
     for r in left_stack + cap_rows:
         emit(r, shapes, instances)
     all_channels = left + upper
-    wire(all_channels, shapes, reach)
+    columns = wire(all_channels, shapes, reach)
+    low = min(min(ys) for net, ys in columns.items() if net in order) - 45
+    high = max(max(ys) for net, ys in columns.items() if net in order) + 45
+    for x in shields:
+        shapes.append(("metal4", x - SPINE // 2, low, x + SPINE // 2, high, "vss"))
+        for c in all_channels:
+            for t in c["tracks"]:
+                if t["net"] == "vss" and t["x1"] <= x <= t["x2"]:
+                    shapes.extend(via_shapes("via3", x, t["y"], "vss"))
     vcm_riser = guards[0]
     cap_y = caps.y
     low = min(t["y"] for c in upper for t in c["tracks"] if t["net"] == "vcm")
+    high_vcm = max(t["y"] for c in upper for t in c["tracks"] if t["net"] == "vcm")
     for k, gx in enumerate(guards):
         x1, x2 = gx - guard // 2, gx + guard // 2
         bottom = low - 50 if k == 0 else cap_y + plate_low
-        shapes.append(("metal4", x1, bottom, x2, cap_y + plate_high + 280, "vcm"))
+        top = max(cap_y + plate_high + 280, high_vcm + 50 if k == 0 else 0)
+        shapes.append(("metal4", x1, bottom, x2, top, "vcm"))
         shapes += via_shapes("via4", gx, cap_y + (plate_low + plate_high) // 2, "vcm")
     shapes += via_shapes("via3", vcm_riser, low, "vcm")
+    for c in upper:
+        for t in c["tracks"]:
+            if t.get("shield"):
+                shapes += via_shapes("via3", vcm_riser, t["y"], "vcm")
     # the bridge outputs cross above the other side's plates, so a vcm strip lies between them
     strip = cap_y + plate_high + 120
     shapes.append(("metal4", guards[0] - guard // 2, strip, guards[-1] + guard // 2, strip + 160, "vcm"))
@@ -687,7 +713,9 @@ def assign_jumpers(channels, nets, blocked, width):
         for k in range(-2, 3):
             used[x // 200 + k].append((last, last))
     jumpers = {}
-    for net in sorted(nets):
+    # signal-path columns first, each with two free columns either side
+    for net in sorted(nets, key=lambda n: (n not in QUIET, n)):
+        reserve = 2 if net in QUIET else 0
         found = [k for k, c in enumerate(channels) for t in c["tracks"] if t["net"] == net]
         span = (min(found), max(found))
         xs = sorted(x for c in channels for t in c["tracks"] if t["net"] == net for x in t["xs"])
@@ -695,9 +723,11 @@ def assign_jumpers(channels, nets, blocked, width):
         for step in range(0, width // 200):
             choices = [want + step, want - step] if step else [want]
             free = [slot for slot in choices if 1 <= slot <= width // 200 and
-                    all(a > span[1] + 1 or b < span[0] - 1 for a, b in used[slot])]
+                    all(a > span[1] + 1 or b < span[0] - 1
+                        for near in range(slot - reserve, slot + reserve + 1) for a, b in used[near])]
             if free:
-                used[free[0]].append(span)
+                for near in range(free[0] - reserve, free[0] + reserve + 1):
+                    used[near].append(span)
                 jumpers[net] = free[0] * 200
                 break
         else:
@@ -721,6 +751,19 @@ def extend_tracks(channel, reach, right_edge, to_right):
                 t["x1"], t["x2"] = x1, x2
 
 
+def add_shields(channel, net, reach):
+    """A shield track below, between and above the signal-path tracks of each half, reaching
+    the shield net's spine."""
+    for half in ("lower", "upper"):
+        group = [t for t in channel["tracks"] if t["net"] in QUIET and t["half"] == half]
+        if not group:
+            continue
+        x1 = min([t["x1"] for t in group] + [reach[net]])
+        x2 = max([t["x2"] for t in group] + [reach[net]])
+        for k in range(len(group) + 1):
+            channel["tracks"].append({"net": net, "half": half, "xs": [], "x1": x1, "x2": x2, "shield": True})
+
+
 def place(rows, channels, margins, y0):
     """Packs each half of every channel into as few tracks as the spans allow, then stacks the
     rows bottom to top."""
@@ -730,7 +773,11 @@ def place(rows, channels, margins, y0):
         slot = 0
         for half in ("lower", "upper"):
             ends = []
-            for t in sorted((t for t in channel["tracks"] if t["half"] == half), key=lambda t: t["x1"]):
+            quiet = sorted((t for t in channel["tracks"] if t["half"] == half and t["net"] in QUIET),
+                           key=lambda t: QUIET.index(t["net"]))
+            shields = [t for t in channel["tracks"] if t["half"] == half and t.get("shield")]
+            for t in sorted((t for t in channel["tracks"] if t["half"] == half and t["net"] not in QUIET
+                             and not t.get("shield")), key=lambda t: t["x1"]):
                 for index, end in enumerate(ends):
                     if end + um(1.0) < t["x1"]:
                         ends[index] = t["x2"]
@@ -740,6 +787,9 @@ def place(rows, channels, margins, y0):
                     ends.append(t["x2"])
                     t["y"] = start + (slot + len(ends) - 1) * TRACK_PITCH
             slot += len(ends)
+            for t in [x for pair in zip(shields, quiet) for x in pair] + shields[len(quiet):]:
+                t["y"] = start + slot * TRACK_PITCH
+                slot += 1
         top = start + max(slot - 1, 0) * TRACK_PITCH + GAP
         r = channel["above"]
         if r is None:
@@ -796,6 +846,7 @@ def wire(channels, shapes, reach):
         if len(ys) > 1:
             x = reach[net]
             shapes.append(("metal4", x - SPINE // 2, min(ys) - 45, x + SPINE // 2, max(ys) + 45, net))
+    return columns
 
 
 def check(shapes):
