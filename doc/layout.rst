@@ -11,9 +11,10 @@ GDS with KLayout. Neither the GDS nor the extracted netlist is committed.
 .. image:: sampler_layout.png
    :width: 60 %
 
-The cell measures 160.2 by 292.6 um (46,874 um\ :sup:`2`). It is signed off on its own in
+The cell measures 175.7 by 450.1 um (79,084 um\ :sup:`2`). It is signed off on its own in
 ``signoff/sampler.toml``. The converter configuration ``signoff/azurite.toml`` still simulates
-the sampler's schematic, because the drawn sampler misses sfdr there (below).
+the sampler's schematic, because in the converter the drawn sampler meets the sfdr row with
+less margin than the project wants (below).
 
 Floorplan
 ---------
@@ -57,6 +58,32 @@ The capacitor block is kept away from the input side. Its upper channel, which c
 b2n, is covered by the metal5 shield, and a metal4 strip on vcm runs between those tracks and
 the plates. The channel with botp and botn lies 6 um below the plates.
 
+Shielding
+---------
+
+The signal path is shielded from the switch gates and from the other side wherever it is
+routed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Wiring
+     - Shield
+   * - channel tracks of a1p to b2n, the t nodes, botp, botn, sump and sumn
+     - each track in its own slot between two shield tracks, on vss in the left stack and on
+       vcm in the capacitor block, the p and n tracks in neighbouring slots
+   * - spines on the right edge
+     - a metal4 strip on vss between every two spines, 1.5 um from each, so every spine has
+       the same neighbours
+   * - jumper columns of the signal path
+     - two free columns (2 um) either side over the channels the column spans
+
+The shield tracks run to the vss spine or to the vcm guard on the left of the capacitor block.
+The Cs units are generated with 10 % contact cover. Magic extracts the metal4 over the
+top-plate contact as capacitance to the bottom plate, 13.6 fF a unit at full cover and 2.9 fF at
+10 %, and this capacitance adds to Cs against the schematic capacitors of set A.
+
 Matching
 --------
 
@@ -82,7 +109,7 @@ Matching
      - every bridge and trim nfet in one deep n-well, on the body net bulk
    * - Bottom-plate switches
      - mirrored about their pfet well, with the two sides' tracks drawn equally long, so that
-       botp and botn carry 106.0 and 105.3 fF and sump and sumn 19.2 and 18.9 fF
+       botp and botn carry 68.4 and 73.0 fF and sump and sumn 19.9 and 19.3 fF
 
 Extraction
 ----------
@@ -145,18 +172,23 @@ The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the sa
    * - Quantity
      - Value
    * - all wiring capacitance (sampler.wiring_fF)
-     - 3,914 fF
+     - 6,815 fF
    * - largest coupling from an input-side net (inp, inn, a1p to b2n, the t nodes) into botp,
        botn, sump or sumn (coupling bench)
      - no capacitor extracted, 0 fF (limit 0.1 fF)
    * - b2p to botp and b2n to botn, in parallel with Cs
-     - 27.45 fF each
+     - 6.02 fF each
+   * - b2p to b2n
+     - 17.1 fF
    * - total on inp, inn
-     - 13.5, 14.0 fF
+     - 15.0, 15.1 fF
    * - total on a1p, a1n, b1p, b1n
-     - 152.0, 155.1, 128.3, 126.8 fF
+     - 161.8, 166.7, 145.1, 146.0 fF
    * - total on a2p, a2n, b2p, b2n
-     - 150.3, 150.0, 230.0, 236.9 fF
+     - 168.7, 176.0, 279.0, 277.4 fF
+   * - largest difference between the two sides' capacitance to one gate net (gtr0 to gtr3,
+       gbr, gbs, gbt)
+     - 2.3 fF (gbr)
 
 The coupling bench (``benches/coupling.py``) reads the extracted netlist, prints the capacitance
 from every input-side net into each bottom-plate and summing net, and fails when one of those
@@ -168,56 +200,104 @@ b2p to botp and b2n to botn are the fringe of Cs itself and are left out of the 
 In the converter configuration
 ------------------------------
 
-With the layout key set for the sampler, ``signoff/azurite.toml`` took the sampler from the same
-extracted netlist, with bridge_bias and boost as schematics (commit 7c0766e). The feedthrough
-bench, run there one point at a time with ``signoff sim signoff/azurite.toml feedthrough
---corner C --at temp=T --at vdd=V``, gave the figures below.
-The trim code comes from each process corner's search at 1.8 V and 27 C (14 at tt and ss, 15 at
-ff). The ss_hot and ss_cold corners differ only in temperature, which each point sets, so the ss
-column stands for both.
+The figures below are from the converter configuration with the sampler's layout key set
+(``signoff sim signoff/dev_layout.toml BENCH --corner C``, a copy of ``signoff/azurite.toml``
+with the key), so the sampler is the extracted layout and every other block a schematic.
 
-.. list-table:: Hold-mode feedthrough of the extracted sampler (limit -60 dB at 27 C, -54 dB elsewhere)
+.. list-table:: sfdr and dc_levels at tt
+   :header-rows: 1
+
+   * - Layout
+     - sfdr
+     - HD2
+     - HD3
+     - held sfdr
+     - held tone
+     - endpoint error
+     - residue gain error
+   * - schematic sampler (commit 914ea7f)
+     - 65.39 dB
+     - -80.7 dB
+     - -65.4 dB
+     - 71.2 dB
+     - 322.7 mV
+     - 1.00 LSB
+     - -0.12 %
+   * - before the shielding (commit caefdfa)
+     - 40.43 dB
+     - -40.4 dB
+     - -54.3 dB
+     - 38.7 dB
+     - 135.4 mV
+     - not run
+     - not run
+   * - shielded tracks and spines, narrow Cs contact
+     - 40.28 dB
+     - -40.3 dB
+     - -53.7 dB
+     - 38.9 dB
+     - 151.1 mV
+     - 1.08 LSB
+     - -0.13 %
+   * - as above, with spaced jumpers and shielded t nodes (commit 30cfd8d)
+     - 52.59 dB
+     - -60.1 dB
+     - -56.8 dB
+     - 51.1 dB
+     - 133.3 mV
+     - 2.08 LSB
+     - -0.13 %
+
+The narrow top-plate contact brought the hold-transfer gain from 1.046 to 1.009 (slope ratio of
+dc_levels) and the shielded summing tracks removed the offset from the gbt line. The HD2 came
+from the trim gate lines (gtr0 to gtr2), whose jumper columns ran next to those of the signal
+path with up to 5.9 fF more on one side than on the other. With the jumpers spaced, the largest
+spur of the sfdr record lies next to the tone (bins 24 and 26 at -54.6 and -52.6 dB), from a
+phase of the held samples that drifts by about 0.2 degrees every 17 samples. The sampling edge
+(gbs) falls about 2.5 ns after bs on the layout against 0.6 ns on the schematic, because the
+level shifter's 0.5 um pull-up charges the driver gates through 45 fF of drawn wiring, and a
+delay that long turns the slow settling of vboost into a drifting sampling instant. The pull-ups
+of the bs level shifter are therefore 2/0.3 um.
+
+The endpoint error of 2.08 LSB comes from one code (level 5, 286 against 288.1 on the endpoint
+line), while the two end codes rose by one against the run before. It meets the 3 LSB row but
+not the 1.5 LSB the project aims at.
+
+.. list-table:: Hold-mode feedthrough of the extracted sampler after trim (limit -60 dB at 27 C, -54 dB elsewhere)
    :header-rows: 1
 
    * - Point
      - tt
      - ss
      - ff_cold
-   * - 27 C, 1.80 V
-     - -65.87 dB
-     - -66.14 dB
-     - -65.89 dB
+   * - trim code
+     - 3
+     - 15
+     - 5
+   * - 27 C, corner supply
+     - -72.97 dB
+     - -68.64 dB
+     - -70.69 dB
    * - -40 C, 1.62 V
-     - -55.70 dB
-     - -59.46 dB
-     - -54.47 dB
+     - -63.52 dB
+     - -60.05 dB
+     - -64.18 dB
    * - -40 C, 1.98 V
-     - -61.16 dB
-     - -60.69 dB
-     - -59.96 dB
+     - -67.35 dB
+     - -65.95 dB
+     - -68.99 dB
    * - 125 C, 1.62 V
-     - -70.19 dB
-     - -68.33 dB
-     - -69.54 dB
+     - -77.13 dB
+     - -81.30 dB
+     - -72.50 dB
    * - 125 C, 1.98 V
-     - -66.32 dB
-     - -64.26 dB
-     - -66.14 dB
+     - -66.59 dB
+     - -72.72 dB
+     - -63.64 dB
 
-The 27 C row at ss and ff_cold is from the sampler's own sign-off run above. Every point meets
-its limit. The worst, -54.47 dB at ff_cold with -40 C and 1.62 V, has 0.47 dB of margin and
-misses the plan's -60 dB share. The schematic gave -56.6 dB at the same corner in the ``.ci/run``
-of 2026-12-21.
-
-The sfdr bench at tt gave 26.46 dB on the extracted sampler against 54.9 dB on the schematic
-(``signoff sim signoff/azurite.toml sfdr --corner tt``, with the sfdr deck of that commit). With
-the deck whose phases follow the sequencer and the rest of the converter as merged, it gave
-40.2 dB (HD2 -40.2 dB, held tone 137 mV against 318 mV on the schematic). The same merged
-design converted the eight DC levels with a hold-transfer gain of 1.046 and an offset of -14 mV,
-from the 27.4 fF of plate fringe beside each Cs and a gate line that couples 6.4 fF into sump
-alone. The converter configuration therefore keeps the schematic sampler for now, which
-``signoff/pending`` lists, and ``doc/design_failures.rst`` records what is known of the
-causes.
+The ss_hot and ss_cold runs gave the same figures, because each point sets its temperature.
+The feedthrough is from commit 30cfd8d. The level shifter change moves only the sampling edge,
+which the hold-mode bench does not reach.
 
 Differences from the schematic
 ------------------------------
