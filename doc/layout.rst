@@ -129,8 +129,9 @@ Figures
 -------
 
 All figures are from the extracted layout in ``signoff run signoff/sampler.toml`` of
-2026-12-21, in which DRC (Magic and KLayout), LVS, the planted layout fault and every row
-passed.
+2026-12-21 on commit c206eba, in which DRC (Magic and KLayout), LVS, the planted layout fault
+and every row passed. The untrimmed, in-phase and quadrature parts are from the same bench in
+the converter configuration (below), whose 27 C figures agree with the row.
 
 .. list-table:: feedthrough_27c, hold mode, 200 MHz, 1 Vppd, after trim at 1.8 V and 27 C
    :header-rows: 1
@@ -143,26 +144,29 @@ passed.
      - Quadrature
      - Limit
    * - tt
-     - 14
-     - -63.31 dB
-     - -65.87 dB
-     - -66.15 dB
-     - -77.88 dB
+     - 3
+     - -70.40 dB
+     - -72.97 dB
+     - -73.92 dB
+     - -80.06 dB
      - -60 dB
    * - ss (ss_hot, ss_cold)
-     - 14
-     - -61.22 dB
-     - -66.14 dB
-     - -66.59 dB
-     - -76.23 dB
+     - 15
+     - -71.20 dB
+     - -68.64 dB
+     - -68.91 dB
+     - -80.86 dB
      - -60 dB
    * - ff_cold
-     - 15
-     - -64.56 dB
-     - -65.89 dB
-     - -66.84 dB
-     - -72.93 dB
+     - 5
+     - -66.76 dB
+     - -70.69 dB
+     - -71.71 dB
+     - -77.47 dB
      - -60 dB
+
+At ss the search ends at the last code and the trimmed figure is 2.6 dB above the untrimmed one,
+because the search's own figure at code 15 (-72.39 dB) and the confirming run disagree.
 
 The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the same case.
 
@@ -310,4 +314,5 @@ the extracted sampler replaces the schematic there. R_b is folded into five segm
 20.73 um, because Magic extracts a fold 3.64 um shorter than its drawn segments.
 
 The planted layout fault (``tests/faults/swapped_bridge_labels.patch``) exchanges the labels of
-a2p and b2p. LVS still passes, and feedthrough_27c catches it at every corner.
+a2p and b2p. LVS still passes, and feedthrough_27c catches it at three of the four corners
+(-56.26 dB at ff_cold, -63.82 dB at the fourth).
