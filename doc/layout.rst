@@ -129,7 +129,8 @@ Figures
 -------
 
 All figures are from the extracted layout in ``signoff run signoff/sampler.toml`` of
-2026-12-21 on commit c206eba, in which DRC (Magic and KLayout), LVS, the planted layout fault
+2026-12-21 on commit c206eba (the layout of commit 30cfd8d with 2/0.3 um pull-ups in the bs
+level shifter, which the hold-mode rows do not reach), in which DRC (Magic and KLayout), LVS, the planted layout fault
 and every row passed. The untrimmed, in-phase and quadrature parts are from the same bench in
 the converter configuration (below), whose 27 C figures agree with the row.
 
@@ -260,8 +261,10 @@ spur of the sfdr record lies next to the tone (bins 24 and 26 at -54.6 and -52.6
 phase of the held samples that drifts by about 0.2 degrees every 17 samples. The sampling edge
 (gbs) falls about 2.5 ns after bs on the layout against 0.6 ns on the schematic, because the
 level shifter's 0.5 um pull-up charges the driver gates through 45 fF of drawn wiring, and a
-delay that long turns the slow settling of vboost into a drifting sampling instant. The pull-ups
-of the bs level shifter are therefore 2/0.3 um.
+delay that long turns the slow settling of vboost into a drifting sampling instant. Pull-ups of
+2/0.3 um in the bs level shifter halved the delay (3.1 ns against 5.9 ns on this layout, from
+bs to gbs at 1.35 V) but raised HD3 to -50.5 dB (sfdr 50.46 dB, HD2 -64.6 dB, held sfdr
+51.4 dB), so the level shifter keeps its 0.5 um pull-ups and the sampling edge stays open.
 
 The endpoint error of 2.08 LSB comes from one code (level 5, 286 against 288.1 on the endpoint
 line), while the two end codes rose by one against the run before. It meets the 3 LSB row but
