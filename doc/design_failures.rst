@@ -195,6 +195,33 @@ Resistor fault not simulated
    compares resistor sizes, so signoff refused the extracted netlist and simulated nothing, which
    is no catch. The fault now exchanges two net labels, which LVS cannot see.
 
+Hold-transfer gain from the Cs contact
+   With the extracted sampler in the converter the hold transfer had a gain of 1.046. Magic
+   extracts the metal4 over each Cs top-plate contact as 13.6 fF to the bottom plate, in
+   parallel with Cs, while the mdac's capacitors stay schematic. The Cs units are now drawn with
+   10 % contact cover (2.9 fF a unit), and the gain is 1.009 with a residue gain error of -0.13 %
+   (signoff sim dc_levels at tt on a copy of the converter configuration with the sampler's
+   layout key, extracted sampler).
+
+Offset from the transfer gate line
+   The gbt track ran beside sump only, 6.4 fF on one side, and the hold transfer had an offset of
+   -14 mV. The summing and bottom-plate tracks now run between shield tracks, and gbt couples
+   1.19 fF into sump and 1.12 fF into sumn.
+
+HD2 from the trim gate jumpers
+   With the extracted sampler, sfdr at tt was 40.4 dB with HD2 at -40.4 dB. Dropping groups of
+   extracted capacitors in a 16-sample copy of the sfdr deck found the cause: the gtr0 to gtr2
+   jumpers ran beside the signal-path jumpers with up to 5.9 fF more on one side. Two free jumper
+   columns now flank every signal-path jumper, and HD2 is -60.1 dB (sfdr 52.6 dB at tt).
+
+Sampling-edge delay on the drawn sampler (open)
+   On the drawn sampler the bottom-plate gate crosses 1.35 V 5.9 ns after bs, against 0.69 ns on
+   the schematic, because the bs level shifter's 0.5 um pull-up charges about 45 fF of wiring to
+   the drivers in the cell's 450 um height. Slow drift on vboost then moves the sampling instant,
+   and the spurs next to the tone hold sfdr at 52.6 dB at tt. Pull-ups of 2/0.3 um halved the
+   delay but raised HD3 to -50.5 dB for a reason not found, and were withdrawn. Placing the bs
+   level shifter and driver next to the bottom-plate switches is the next step.
+
 OTA and mdac
 ------------
 
