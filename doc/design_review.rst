@@ -186,10 +186,14 @@ Findings
        above the 1.98 V rating, and the boost bench checked only 18 node pairs around the pump.
      - major
      - The boost bench checks every terminal pair of every boost device over the whole run,
-       prints max_stress_v and voids the run above 1.98 V. The circuit is not fixed yet: the
-       pump plates are kicked past the rails during the first pulses, and at ff_cold logic and
-       comparator nodes overshoot vdd.
-     - boost (signoff sim signoff/azurite.toml boost --corner X, run.log): max_stress_v = 2.41, 2.11, 2.16 and 2.75 V at tt, ss_hot, ss_cold and ff_cold, so every run is voided. The same runs give vboost 1.852 to 1.856 V, ripple 6.1 to 6.9 mV and settling 1.73 to 3.53 us. Open in signoff/pending (budget:boost_stress, budget:boost_settling).
+       prints max_stress_v and voids the run above 1.98 V. At vdd = 1.98 V the rating leaves no
+       room for switching overshoot, so the boost runs from its own rail vddb, which a loop holds
+       at about 1.75 V, or at vdd where vdd is lower. vddb below vboost makes every kick of a pump
+       plate go into its rail. While vboost is more than about 50 mV below vddb, a comparator holds
+       vboost on vddb and blocks every transfer, sampled between pump pulses. The comparator's
+       inner-node reset devices are removed, the pump input reaches the pin through a resistive
+       divider, and keepers hold the floating stack nodes of two gates.
+     - boost (signoff sim signoff/azurite.toml boost --corner X --samples 0, schematic): max_stress_v = 1.898, 1.902, 1.896 and 1.961 V at tt, ss_hot, ss_cold and ff_cold (at ff_cold the pump pin itself, 1.940 V inside the boost), vboost 1.851 to 1.853 V, ripple 5.3 to 6.1 mV, settling 0.26, 1.09, 1.22 and 0.26 us. startup (signoff sim signoff/azurite.toml startup --corner X, schematic): started = 1 in both cases at every corner, start-up 3.29 to 4.24 us. power at tt: 0.733 mW.
    * - R21
      - Each multiply phase missed 2V - D Vref by about 5 mV, so the codes stepped by 2 to 4 LSB
        across the decision thresholds and the 3 LSB rows had nothing left for mismatch.
