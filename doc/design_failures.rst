@@ -107,7 +107,42 @@ Stress on every boost device
    ff_cold (2.32 V), and at ff_cold, where vdd is 1.98 V, several logic outputs overshoot vdd by a
    few tens of millivolts as well. A larger start capacitor (72 um instead of 60 um a side)
    shortened the boost settling at ss_cold only from 3.53 to 3.14 us and left the stress as it
-   was. No fix is made yet (see signoff/pending).
+   was. The fix: a comparator holds vboost on the boost's rail through a precharge switch and
+   blocks every transfer while vboost is more than about 50 mV below it, the comparator's
+   inner-node reset devices (whose channel charge made the overshoot) are removed, and keepers hold
+   the floating stack nodes of two gates. The largest stress is now 1.898, 1.902, 1.896 and
+   1.961 V at tt, ss_hot, ss_cold and ff_cold (boost bench, schematic, 253 pairs).
+
+No room at ff_cold
+   At ff_cold vdd equals the 1.98 V rating, so any switching overshoot above vdd breaks it,
+   and even the pump pin reached 1.98004 V. The boost now runs from its own rail vddb, held at
+   about 1.75 V by a regulator referenced to vcm (or at vdd where vdd is lower), so every plate
+   kick goes into a rail below vboost. The pump pin sees only a 10k/100k divider. At ff_cold the
+   worst pair is the pump pin at 1.961 V, which stays below 1.98 V only through the bench's 1 kohm
+   driver and the divider's 18 uA; inside the boost the worst pair is 1.940 V.
+
+Regulator for the boost rail
+   The first regulator had a PMOS input pair, whose bias diode needs 1.58 V at ff_cold, so it
+   never worked; its standard-threshold mirror load woke only near vdd = 1.5 V, so vddb followed
+   vdd to 1.907 V; a 60 um pass device could not carry the precharge current in the ramp, so the
+   first pulses reached 2.07 to 2.13 V; a 200 pF decoupling capacitor let the start capacitor's
+   droop take vddb to 1.89 V; and a leaker gated by vcm left the pass gate floating high during
+   the ramp. The regulator now has an NMOS pair with an lvt load, a 300 um pass device, 400 pF
+   of MOS decoupling and a 1 uA leaker mirrored from the bias.
+
+Ready signal of the precharge
+   A precharge latch cleared at the first comparator decision let vddb jump from 0 to 1.6 V just
+   before it with the board's slow vcm, and the plates reached 2.11 V at ss_cold. A comparator on
+   vboost and vddb directly had no headroom at ss_cold and read 0.9 V as ready. Unlatched, the
+   ready signal fell during a pulse and cut a transfer short (fly_b at 2.16 V at tt). The ready
+   comparator now compares the feedback tap with a tap of the rail divider, with about 50 mV of
+   margin because the feedback tap trails during the ramp, and its output is sampled only while
+   the pump input is low. An lvt precharge switch leaked enough at ss_hot to sag vboost to
+   1.784 V, so the switch is standard threshold.
+
+NaN operating point at long L
+   nfet_01v8 with W = 0.42 um and L = 19.5 or 20 um gives a NaN operating point at ss_cold,
+   which voids the whole run, so no device of that size is used.
 
 Simulation cost of the whole circuit
    The first boost clocked two StrongARM comparators and its pump logic at every clk edge, and
