@@ -125,7 +125,7 @@ Findings
        (design failure 'Simulation cost of the whole circuit'); the mdac drivers without level
        shifters and the code outputs without kit inverters (86 transistors fewer). Device bypass
        was tried and gives wrong codes.
-     - The .ci/run of 2026-12-21 on commit 313edad (with the summing-node short) took 42.4 minutes on 8 cores and 312 CPU-minutes, against the 180 planned, with the ota_settle and noise benches of R14 and R17 added; the overrun stays open in signoff/pending (budget:ci_cpu, budget:whole_circuit_cpu). Device bypass converted -0.5 and +0.5 V to codes 380 and 770 (2.2 us and 16 us runs at tt).
+     - The .ci/run of 2026-12-21 on commit 313edad (with the summing-node short) took 42.4 minutes on 8 cores and 312 CPU-minutes, against the 180 planned, with the ota_settle and noise benches of R14 and R17 added; the overrun stays open in signoff/pending (budget:ci_cpu, budget:whole_circuit_cpu). Device bypass converted -0.5 and +0.5 V to codes 380 and 770 (2.2 us and 16 us runs at tt). The .ci/run of commit 2f147bd took 49 minutes on 8 cores, and its run folders add up to about 345 minutes: dc_levels 137 over nine runs, sfdr 109 over four, startup 35, ota_settle 21, feedthrough 20, power 16, the rest under 10. A profile of the power deck at tt shows about 3,700 accepted points a frame at 4.8 Newton iterations a point and 3.4 ms a matrix load, 79 % of the time in device evaluation: 6 points in every quiet clk period from the restart after the rising-edge marker, and 20 to 50 after every edge of a sequencer output. A 3.9 ns maximum step gave the same number of points, and sfdr needs its 0.2 ns step (R16), so the two locked whole-circuit rows alone exceed the 180 CPU-minutes.
    * - R13
      - At reltol = 1e-3 the eight codes at tt moved by up to 1 against 1e-4 and the endpoint
        figure went from 2.03 to 2.93 LSB, inside the 3 LSB limit by 0.07.
@@ -214,4 +214,4 @@ Findings
        the summing nodes' difference left by the s-plate release (design failure 'Summing-node
        difference left by the s-plate release'); the sequencer's eq pulse shorts them in the first
        half of the release period.
-     - signoff sim dc_levels at tt (schematic): largest miss 0.55 mV (7.2 mV before) and endpoint error 0.52 LSB (2.44 before). The .ci/run of commit 313edad gave 0.52, 0.99, 2.07 and 1.50 LSB at the four corners, and dc_mismatch 3.48 LSB in sample 4 from the sampler's transfer error under mismatch (design failure 'Sampler transfer error under mismatch'), which fails CI.
+     - signoff sim dc_levels at tt (schematic): largest miss 0.55 mV (7.2 mV before) and endpoint error 0.52 LSB (2.44 before). The .ci/run of commit 313edad gave 0.52, 0.99, 2.07 and 1.50 LSB at the four corners, and dc_mismatch 3.48 LSB in sample 4 from the sampler's transfer error under mismatch (design failure 'Sampler transfer error under mismatch'), which failed CI. The reset trim code now sits at the typical null (r's fixed part 2.1 um long), and the .ci/run of commit 2f147bd gives function 1.00, 0.99, 1.48 and 1.50 LSB and dc_mismatch 1.26 to 1.74 LSB.

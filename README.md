@@ -32,49 +32,44 @@ decisions at ±Vref/4 follow, and the sequencer adds the redundant decisions int
 All figures come from the schematic (transistors with junction areas, and the sequencer's RTL
 through d_cosim). The sampler is drawn in Magic and passes its own sign-off on the extracted
 layout (`signoff/sampler.toml`, figures in `doc/layout.rst`), but the converter configuration
-still simulates its schematic, because the extracted sampler misses sfdr in the converter
-(`signoff/pending`). The schematic sampler has lost its wire estimates to the layout's LVS.
+still simulates its schematic, because the extracted sampler gives 52.6 dB of sfdr at tt in the
+converter against 65.9 dB on the schematic (`signoff/pending`). The schematic sampler has lost
+its wire estimates to the layout's LVS.
 
-The `.ci/run` of 2026-12-21 on commit 313edad, whose design files equal the present ones, passed
-every row that is met below and failed dc_mismatch, so **CI fails on dc_mismatch** until the
-sampler's transfer error under mismatch is mended (`doc/design_failures.rst`). The figures of
-each row name their run in the last column.
+Every figure below comes from the `.ci/run` of 2026-12-21 on commit 2f147bd in a fresh clone
+with an empty HOME, which ended SIGNOFF OPEN for signoff/azurite.toml, open only on the rows of `signoff/pending`, and SIGNOFF PASS for signoff/sampler.toml.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| function_tt, function: endpoint error of eight DC levels | 3 LSB | 0.52 | 0.99 | 2.07 | 1.50 | .ci/run, 313edad |
-| dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 0.71 to **3.48** (fails in sample 4) | | | | .ci/run, 313edad |
-| feedthrough_27c: 200 MHz hold feedthrough at 27 C after trim | -60 dB | -66.0 | -67.7 | -67.7 | -62.8 | signoff sim feedthrough, 3fa321a |
-| feedthrough: the same at 1.62/1.98 V and -40/125 C | -54 dB | -56.8 | -59.4 | -59.4 | -56.5 | signoff sim feedthrough, 3fa321a |
-| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 65.4 | 71.8 | 65.1 | 67.5 | .ci/run, 313edad |
-| ota_settling: worst full-scale multiply phase of one conversion | 40 ns | 23.9 | 25.3 | 24.8 | 18.5 | signoff sim ota_settle, ae3327a |
-| ota_gain: open-loop DC gain | 70 dB | 74.8 | 72.2 | 75.7 | 74.6 | signoff sim ota_loop, ae3327a |
-| ota_phase_margin, ota_cm_phase_margin | 60 deg | 65.8, 85.6 | 67.4, 84.9 | 70.0, 81.8 | 65.9, 85.8 | signoff sim ota_loop, ae3327a |
-| bridge_bias_phase_margin | 60 deg | 82.3 | 83.9 | 78.3 | 82.0 | signoff sim bridge_bias_loop, 3b357fc |
-| startup: rails, bias, CMFB and vgh settled 6.2 us after the ramp starts | 1 | 1 | 1 | 1 | 1 | signoff sim startup, 3b357fc |
-| noise: input-referred, estimate from .noise plus kT/C | 400 uV | 331.0 | 388.7 | 292.4 | 291.5 | .ci/run, d58e174 (stopped) |
-| power: frame average at 1.8 V and 27 C | 2 mW | 0.70 | 0.69 | 0.69 | 0.69 | signoff sim power, 3fa321a |
-| logic_reset: unknown sequencer outputs after reset (Icarus) | 0 | 0 | | | | .ci/run, 313edad |
-| model_match, sndr, ft_untrimmed, ft_trimmed (model) | | | | | | model not built |
-| logic_bench, flow_violations, setup_slack, hold_slack | | | | | | not built |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| function_tt, function: endpoint error of eight DC levels | 3 LSB | 1.00 | 0.99 | 1.48 | 1.50 |
+| dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 1.26 to 1.74 | | | |
+| feedthrough_27c: 200 MHz hold feedthrough at 27 C after trim | -60 dB | -66.3 | -67.2 | -67.2 | -62.8 |
+| feedthrough: the same at 1.62/1.98 V and -40/125 C, worst | -54 dB | -57.7 | -58.9 | -58.9 | -57.4 |
+| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 68.1 | 72.5 | 64.3 | 67.4 |
+| ota_settling: worst full-scale multiply phase of one conversion | 40 ns | 23.0 | 27.5 | 22.9 | 17.6 |
+| ota_gain: open-loop DC gain | 70 dB | 74.8 | 72.2 | 75.7 | 74.6 |
+| ota_phase_margin, ota_cm_phase_margin | 60 deg | 65.9, 85.6 | 67.5, 84.9 | 70.0, 81.8 | 65.9, 85.8 |
+| bridge_bias_phase_margin | 60 deg | 82.3 | 83.9 | 78.3 | 82.0 |
+| startup: rails, bias, CMFB and vgh settled 6.2 us after the ramp starts | 1 | 1 | 1 | 1 | 1 |
+| noise: input-referred, estimate from .noise plus kT/C | 400 uV | 331.1 | 388.8 | 292.5 | 291.6 |
+| power: frame average, each process at 1.8 V and 27 C | 2 mW | 0.73 | 0.73 | 0.73 | 0.85 |
+| logic_reset: unknown sequencer outputs after reset (Icarus) | 0 | 0 | | | |
+| model_match, sndr, ft_untrimmed, ft_trimmed (model) | | | | | model not built |
+| logic_bench, flow_violations, setup_slack, hold_slack | | | | | not built |
 
-The rows from `signoff sim` runs on the commits named were met again in the `.ci/run` of
-313edad, which kept no figures for them. The noise bench does not depend on the summing-node
-short that d58e174 withdrew for a test. Crossed corners and mismatch runs outside CI are in
-`doc/corners.rst`.
+Crossed corners and mismatch runs outside CI are in `doc/corners.rst`.
 
 The startup bench ramps vdd, ibias and clk from zero in 1 µs and releases reset 100 ns later.
 Its start-up time runs from the start of the ramp until vboost is within 3 % of 1.85 V and vgh
 within 10 mV of its final level, and by the end of the run the output common mode is within
-50 mV of 0.9 V as well. The datasheet will quote 5.6 µs, which covers the slowest case
-(`signoff sim startup` at each corner, commit 3b357fc).
+50 mV of 0.9 V as well. The datasheet will quote 4.3 µs, which covers the slowest case.
 
 | Corner | inputs at zero | inputs, vcm and references up before the ramp |
 |---|---|---|
-| tt | 3.99 µs | 3.16 µs |
-| ss_hot | 3.80 µs | 3.35 µs |
-| ss_cold | 5.54 µs | 5.03 µs |
-| ff_cold | 4.45 µs | 3.60 µs |
+| tt | 4.24 µs | 3.60 µs |
+| ss_hot | 4.18 µs | 3.48 µs |
+| ss_cold | 3.73 µs | 3.29 µs |
+| ff_cold | 4.18 µs | 3.67 µs |
 
 The whole-circuit runs exclude the sequencer's own power, which the flow will estimate. The
 datasheet and the model rows are not written yet, and `signoff/pending` lists them with every
@@ -126,9 +121,12 @@ into `doc/crossed/`, and `make mismatch` runs feedthrough, each sample after its
 search, and the comparator bench for five mismatch samples at tt into `doc/mismatch/`.
 `make layout` draws and extracts the sampler, and `make picture` renders `doc/sampler_layout.png`.
 
-`make convert` took 14.5 minutes at tt beside other runs (commit bdd5121). The `.ci/run` of 2026-12-21 on commit 313edad took
-42.4 minutes on 8 cores and 312 CPU-minutes in all, so a 2-core machine would need about
-2.6 hours against CI's 2. Both budgets are missed and stand in `signoff/pending`.
+`make convert` took 14.5 minutes at tt beside other runs (commit bdd5121). The `.ci/run` of
+2026-12-21 on commit 2f147bd took 49 minutes on 8 cores while seven low-priority crossed-corner
+runs shared the machine, and its run folders add up to about 345 minutes (dc_levels 137 over
+nine runs, sfdr 109 over four, startup 35, ota_settle 21, feedthrough 20, power 16, the rest
+under 10), so a 2-core machine would need nearly three hours against CI's two. The budget of
+180 CPU-minutes is out of reach with this simulator and stands in `signoff/pending`.
 
 ## Layout of the repository
 
