@@ -52,12 +52,18 @@ def measure(samples, cycles):
     }
 
 
-def held_samples(columns, count):
+def strobes(columns, count):
+    """The last count rising edges of strobe."""
     time, logic = columns["time"], float(numpy.median(columns["vdd"])) / 2
     edges = waveform.crossings(time, columns["strobe"], logic, rising=True)
     if len(edges) < count:
         raise waveform.WaveformError(f"{len(edges)} strobes found, {count} are needed")
-    return numpy.array([waveform.at(time, columns["outp"], edge) - waveform.at(time, columns["outn"], edge) for edge in edges[-count:]])
+    return edges[-count:]
+
+
+def held_samples(columns, count):
+    time = columns["time"]
+    return numpy.array([waveform.at(time, columns["outp"], edge) - waveform.at(time, columns["outn"], edge) for edge in strobes(columns, count)])
 
 
 def summing_levels(columns, count):
@@ -66,11 +72,7 @@ def summing_levels(columns, count):
     The level moves with the held sample by a few millivolts, so the end level is the mean of the
     last eighth of the record.
     """
-    time, logic = columns["time"], float(numpy.median(columns["vdd"])) / 2
-    edges = waveform.crossings(time, columns["strobe"], logic, rising=True)
-    if len(edges) < count:
-        raise waveform.WaveformError(f"{len(edges)} strobes found, {count} are needed")
-    levels = numpy.array([waveform.at(time, columns["sumcm"], edge) for edge in edges[-count:]])
+    levels = numpy.array([waveform.at(columns["time"], columns["sumcm"], edge) for edge in strobes(columns, count)])
     final = float(numpy.mean(levels[-max(count // 8, 1):]))
     spread = float(numpy.max(numpy.abs(levels - final)))
     if spread > SUM_DRIFT:
