@@ -30,16 +30,16 @@ def captures(columns, count):
     time, logic = columns["time"], float(numpy.median(columns["vdd"])) / 2
     strobes = waveform.crossings(time, columns["strobe"], logic, rising=True)
     instants = waveform.crossings(time, columns["bs"], logic, rising=False)
+    if len(strobes) < count:
+        raise waveform.WaveformError(f"{len(strobes)} strobes found, {count} are needed")
+
     # a sampling instant counts once the strobe after its hold transfer is in the record
-    instants = instants[(instants + FREEZE_READ <= time[-1]) & (len(strobes) > 0) & (instants < (strobes[-1] if len(strobes) else 0))]
-    if len(strobes) < count or len(instants) < count:
+    instants = instants[(instants + FREEZE_READ <= time[-1]) & (instants < strobes[-1])]
+    if len(instants) < count:
         raise waveform.WaveformError(f"{len(strobes)} strobes and {len(instants)} sampling instants found, {count} of each are needed")
     rows = []
     for instant in instants[-count:]:
-        after = strobes[strobes > instant]
-        if len(after) == 0:
-            raise waveform.WaveformError(f"no strobe follows the sampling instant at {instant * 1e9:.1f} ns")
-        strobe = after[0]
+        strobe = strobes[strobes > instant][0]
         held = waveform.at(time, columns["heldp"], instant + HELD_DELAY) - waveform.at(time, columns["heldn"], instant + HELD_DELAY)
         capture = waveform.at(time, columns["outp"], strobe) - waveform.at(time, columns["outn"], strobe)
         frozen = waveform.at(time, columns["freeze"], instant + FREEZE_READ) > 0.5

@@ -61,19 +61,19 @@ def strobes(columns, count):
     return edges[-count:]
 
 
-def held_samples(columns, count):
+def held_samples(columns, edges):
     time = columns["time"]
-    return numpy.array([waveform.at(time, columns["outp"], edge) - waveform.at(time, columns["outn"], edge) for edge in strobes(columns, count)])
+    return numpy.array([waveform.at(time, columns["outp"], edge) - waveform.at(time, columns["outn"], edge) for edge in edges])
 
 
-def summing_levels(columns, count):
+def summing_levels(columns, edges):
     """Summing-node common mode at the end of the record, and the largest departure from it.
 
     The level moves with the held sample by a few millivolts, so the end level is the mean of the
     last eighth of the record.
     """
-    levels = numpy.array([waveform.at(columns["time"], columns["sumcm"], edge) for edge in strobes(columns, count)])
-    final = float(numpy.mean(levels[-max(count // 8, 1):]))
+    levels = numpy.array([waveform.at(columns["time"], columns["sumcm"], edge) for edge in edges])
+    final = float(numpy.mean(levels[-max(len(edges) // 8, 1):]))
     spread = float(numpy.max(numpy.abs(levels - final)))
     if spread > SUM_DRIFT:
         raise waveform.WaveformError(f"the summing-node common mode departs by {spread * 1e3:.1f} mV from its final "
@@ -99,10 +99,11 @@ def main(argv):
     try:
         names = ["vdd", "strobe", "bs", "outp", "outn", "heldp", "heldn", "sumcm"]
         columns = waveform.read(waveform.run_file("sfdr.data", [argv[0], *[args.file] * bool(args.file)]), names)
-        figures = measure(held_samples(columns, args.samples), args.cycles)
+        edges = strobes(columns, args.samples)
+        figures = measure(held_samples(columns, edges), args.cycles)
         held = measure(capacitor_samples(columns, args.samples), args.cycles)
         figures.update({f"held_{name}": held[name] for name in ("sfdr_db", "hd2_db", "hd3_db", "tone_mv")})
-        figures.update(summing_levels(columns, args.samples))
+        figures.update(summing_levels(columns, edges))
     except waveform.WaveformError as error:
         waveform.fail(str(error))
     for name, value in figures.items():
