@@ -5,7 +5,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 ORFS := $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK))
 STA := FLOW_RESULTS=$(FLOW_RESULTS) FLOW_SDC=flow/sequencer.sdc sta -no_init -no_splash -exit
 
-.PHONY: flow flow-report
+.PHONY: flow flow-report flow-logic
 
 flow: $(FLOW_WORK)/timing_setup.rpt $(FLOW_WORK)/timing_hold.rpt $(FLOW_WORK)/power.rpt
 
@@ -13,7 +13,8 @@ flow-report: flow
 	python3 flow/reports.py $(FLOW_WORK)
 
 # the stock flow, from RTL to the routed and extracted design
-$(FLOW_WORK)/routed.done: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
+$(FLOW_WORK)/routed.done: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc mk/flow.mk
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
 	$(ORFS) finish > $(FLOW_WORK)/orfs.log 2>&1 || { tail -30 $(FLOW_WORK)/orfs.log; exit 1; }
@@ -41,3 +42,9 @@ $(FLOW_WORK)/power.rpt: $(FLOW_WORK)/activity.vcd flow/power.tcl
 	FLOW_VCD=$< FLOW_LIBERTY=$(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib $(STA) flow/power.tcl > $@.log 2>&1 \
 		|| { cat $@.log; exit 1; }
 	mv $@.log $@
+
+# the sequencer's own testbench on the routed netlist, with the kit's functional cell models
+flow-logic: $(FLOW_WORK)/routed.done
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o $(FLOW_WORK)/sequencer_tb.vvp \
+		tests/sequencer_tb.sv $(FLOW_RESULTS)/6_final.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	set -o pipefail; cd $(FLOW_WORK) && vvp -n sequencer_tb.vvp | tee sequencer_tb.log
