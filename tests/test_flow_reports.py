@@ -64,6 +64,12 @@ def test_violations_left_by_routing():
     assert reports.antenna_count(case("route_dirty.log")) == 1
 
 
+def test_last_routing_count_counts_in_both_orders():
+    rising = case("route_dirty.log").replace("Number of violations = 135.", "Number of violations = 0.")
+    assert reports.drc_count(case("drc_two.rpt"), rising) == 2
+    assert reports.drc_count(case("drc_clean.rpt"), case("route_clean.log")) == 0
+
+
 def test_last_antenna_check_counts_in_both_orders():
     log = case("route_dirty.log")
     swapped = log.replace("Found 0 net violations", "Found X net violations")
