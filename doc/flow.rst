@@ -91,7 +91,8 @@ Results
 
 All figures come from one ``make flow`` on commit ae33d31 in an empty ``build/flow``, read by
 ``make -s flow-report`` and by ``signoff sim signoff/azurite.toml flow --out build/sim_flow``
-(routed layout with the flow's OpenRCX parasitics).
+(routed layout with the flow's OpenRCX parasitics). The flow's own final report, with both
+corners in one session, gives the same worst setup slack (-1.30 ns) and no hold violation.
 
 .. list-table::
    :header-rows: 1
