@@ -399,14 +399,14 @@ Sequencer flow
 --------------
 
 Decision path through the redundancy sum
-   In the routed sequencer the comparators' decision takes 3.36 ns from dhi to sum[10] at
-   ss_100C_1v60, because it enters the 12-bit sum at its least significant bit and ripples
+   In the routed sequencer the comparators' decision took 3.36 ns from dhi to sum[10] at
+   ss_100C_1v60, because it entered the 12-bit sum at its least significant bit and rippled
    through the carry. With ck leaving 2.1 ns after the clk edge and the comparators' 4 ns, the
-   worst setup slack is -1.295 ns with the 5 % derate (make flow-report, routed layout). Mapping
+   worst setup slack was -1.295 ns with the 5 % derate (make flow-report, routed layout). Mapping
    the adder through ABC instead of the platform's half-adder ripple gained 0.13 ns, and the
-   flow's repair cannot restructure the rest. Adding the registered decision into the sum a
-   period later would leave only the decode of dhi and dlo in that period. The RTL is not
-   changed yet, and setup_slack stays in signoff/pending.
+   flow's repair cannot restructure the rest. The sequencer now registers the decision alone and
+   adds it into the sum a period later, and the last decision joins the sum when the code is
+   formed. Setup then meets with 0.751 ns, and the sequencer's testbench gives the same codes.
 
 Benches
 -------

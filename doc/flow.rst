@@ -89,10 +89,9 @@ against it. Inputs are driven by sky130_fd_sc_hd__inv_2 and every output carries
 Results
 -------
 
-All figures come from one ``make flow`` on commit ae33d31 in an empty ``build/flow``, read by
-``make -s flow-report`` and by ``signoff sim signoff/azurite.toml flow --out build/sim_flow``
-(routed layout with the flow's OpenRCX parasitics). The flow's own final report, with both
-corners in one session, gives the same worst setup slack (-1.30 ns) and no hold violation.
+All figures come from one ``make flow-report`` in an empty ``build/flow`` on the sequencer that
+adds each decision into the sum a period after registering it (routed layout with the flow's
+OpenRCX parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -107,39 +106,38 @@ corners in one session, gives the same worst setup slack (-1.30 ns) and no hold 
      -
      - flow_violations, met
    * - worst setup slack, 5 % derate
-     - -1.295 ns
+     - 0.751 ns
      - ss_100C_1v60
-     - setup_slack, missed
+     - setup_slack, met
    * - worst hold slack, 5 % derate
-     - 0.214 ns
+     - 0.232 ns
      - ff_n40C_1v95
      - hold_slack, met
    * - sequencer power
-     - 0.825 mW
+     - 0.817 mW
      - tt_025C_1v80
      -
 
-Synthesis gives 305 cells (3,104 um\ :sup:`2`). After placement, clock tree and repair the
-design holds 363 standard cells and 99 tap cells in 4,039 um\ :sup:`2`, 55 % of a core of
-7,370 um\ :sup:`2`, against the plan's 600 cells. Of the 363, 65 are registers, 16 build the
-clock tree and 58 are repair buffers. ``make flow`` took 4 minutes 23 seconds of wall time on
-two threads, detailed routing 120 s and global routing 56 s of it.
+Synthesis gives 304 cells (3,084 um\ :sup:`2`). After placement, clock tree and repair the
+design holds 350 standard cells and 99 tap cells in 3,876 um\ :sup:`2`, 53 % of a core of
+7,370 um\ :sup:`2`, against the plan's 600 cells. Of the 350, 65 are registers, 16 build the
+clock tree and 49 are repair buffers. An earlier ``make flow`` took 4 minutes 23 seconds of wall
+time on two threads.
 
 The sequencer's own testbench passes on the routed netlist with the kit's functional cell models
-(``make flow-logic``: 27 conversions, 218,111 checks, no unknown output).
+(``make flow-logic``, run on the earlier netlist: 27 conversions, 218,111 checks, no unknown
+output).
 
 Setup at the slow corner
 ------------------------
 
-The worst paths run from dhi and dlo to the sum registers. The decision enters the 12-bit
-redundancy sum at its least significant bit and ripples through its carry, 3.36 ns from the
-port to sum[10] at the slow corner, where the period leaves 1.9 ns after the comparators' 4 ns.
-Nine sum registers (sum[2] to sum[10]) miss, by up to 1.30 ns. The flow's repair cannot restructure
-that logic. The decision register, which takes only the decode of dhi and dlo, meets with
-0.43 ns, and the worst path that starts anywhere else (the eq output) meets with 0.69 ns. Adding
-the registered decision into the sum a period later would leave only that decode in the
-comparators' period. The RTL has not been changed, and setup_slack stays in
-``signoff/pending``.
+The worst setup path now launches eq on the falling edge (0.751 ns). The first routed sequencer
+added each decision into the 12-bit redundancy sum in the comparators' own period. The decision
+entered at the least significant bit and rippled through the carry, 3.36 ns from dhi to sum[10]
+at the slow corner, where the period leaves 1.9 ns after the comparators' 4 ns, so setup missed
+by 1.295 ns. The decision register now takes only the decode of dhi and dlo, and the sum adds
+the registered decision in the next period. The code of the last decision is formed from the sum
+and the registered decision together, so the code and valid keep their periods.
 
 Power
 -----
@@ -147,7 +145,7 @@ Power
 The routed netlist (``6_final.v``) is simulated in Icarus with the kit's functional cell models
 for four whole frames of conversion with enable high (``flow/activity_tb.sv``). At every strobe
 the comparators answer -1, 0 or +1 with equal odds from a seeded generator, 1 ns after ck rises.
-OpenSTA reads the dump (read_vcd), which gives the activity of all 1,279 pins, and reports power
+OpenSTA reads the dump (read_vcd), which gives the activity of all 1,234 pins, and reports power
 with the tt Liberty and the extracted parasitics at 125 MHz.
 
 .. list-table::
@@ -159,24 +157,24 @@ with the tt Liberty and the extracted parasitics at 125 MHz.
      - Switching (mW)
      - Total (mW)
    * - Clock tree
-     - 0.269
-     - 0.134
-     - 0.403
+     - 0.270
+     - 0.135
+     - 0.405
    * - Registers
      - 0.339
-     - 0.014
-     - 0.353
+     - 0.025
+     - 0.364
    * - Combinational
-     - 0.021
+     - 0.020
+     - 0.028
      - 0.048
-     - 0.069
    * - Total
      - 0.629
-     - 0.196
-     - 0.825
+     - 0.187
+     - 0.817
 
 Leakage is below 2 nW. Every register is clocked in every period whatever the schedule, so the
-clock tree and the registers make up 92 % of the total. The cells are zero-delay in
+clock tree and the registers make up 94 % of the total. The cells are zero-delay in
 the simulation, so glitches are not counted. The figure is above the plan's 0.3 mW share for
 logic. With the 0.73 mW frame average of the analog part at tt (power bench in the .ci/run of
 commit 2f147bd, which excludes the sequencer) the converter stays under its 2 mW limit.

@@ -66,6 +66,7 @@ module sequencer (
   logic       equalize_done;
 
   logic signed [1:0]  decision;
+  logic               accumulate;
   logic signed [11:0] sum;
   logic [3:0]         index;
 
@@ -194,6 +195,7 @@ module sequencer (
       set_a <= SET_RESET;
       set_b <= SET_RESET;
       decision <= 2'sd0;
+      accumulate <= 1'b0;
       sum <= 12'sd0;
       index <= 4'd0;
       code <= 10'd0;
@@ -223,14 +225,18 @@ module sequencer (
         index <= 4'd0;
       end
 
+      // The decision enters the sum a period after it is registered, because the comparators
+      // leave too little of their period for the carry through twelve bits.
+      accumulate <= register_now && strobe;
       if (register_now && strobe) begin
         decision <= decision_in;
-        sum <= (sum <<< 1) + {{10{decision_in[1]}}, decision_in};
         index <= index + 4'd1;
       end
+      if (accumulate) sum <= (sum <<< 1) + {{10{decision[1]}}, decision};
 
+      // the last decision is still on its way into the sum
       if (finish_now) begin
-        code <= 10'((sum + 12'sd1024) >>> 1);
+        code <= 10'(((sum <<< 1) + {{10{decision[1]}}, decision} + 12'sd1024) >>> 1);
         valid <= 1'b1;
       end
     end
