@@ -42,8 +42,16 @@ review: all
 	  signoff sim signoff/azurite.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' >> $$out || exit 1; \
 	done; done
 
+# the configurations run side by side, each with its own log, printed when all have ended
 signoff: all
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff_logs
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff_logs/$$name.log; \
+	  test "$$(cat build/signoff_logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 test: all pytest logic signoff
 

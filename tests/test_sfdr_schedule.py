@@ -5,6 +5,7 @@ a conversion frame, and its periods 12 to 15 the RTL's four track periods before
 instant. cm1 and cm2 swap roles from frame to frame in the RTL, so either assignment is taken.
 """
 
+import math
 import re
 import shutil
 import subprocess
@@ -41,9 +42,9 @@ def number(text, parameters):
     for name in sorted(parameters, key=len, reverse=True):
         text = re.sub(rf"\b{name}\b", repr(parameters[name]), text)
     text = re.sub(r"(\d+(?:\.\d+)?)([fpnumk])\b", lambda match: repr(float(match[1]) * SUFFIX[match[2]]), text)
-    if not re.fullmatch(r"[-+*/(). 0-9e]+", text):
+    if not re.fullmatch(r"[-+*/(). 0-9e]+", text.replace("floor", "")):
         raise ValueError(f"can't evaluate {text!r}")
-    return eval(text)
+    return eval(text, {"floor": math.floor})
 
 
 def deck_levels(text, vdd=1.8):
