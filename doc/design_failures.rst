@@ -492,3 +492,18 @@ Held voltage as a stand-in for the sampled input
    the live and the frozen captures as sinusoids in the tone's phase at the sampling instant and
    takes their difference (-64.3 dB at tt with ten cycles, against -65.87 dB from the static
    bench at the reset code).
+
+Feedthrough captured at one instant
+   With the input gated off at the sampling instant, the captures at the strobe still scattered
+   by 0.1 to 0.35 mV between cycles that saw the tone at the same phase, as much as the
+   feedthrough itself, and a tolerance ten times tighter gave the same captures. During the hold
+   the ota output carries the feedthrough as a continuous 200 MHz tone, whose level changes with
+   the boost's pump pattern (a three-cycle repeat in this deck, -66.4 to -73.7 dB at tt), and the
+   first gated cycle after a full one also carried about 1e-3 of the previous capture. The bench
+   now takes the tone over the two periods before each strobe in every gated cycle and reports
+   the worst cycle.
+
+Static rig with its pins exchanged
+   The first static rig in hold_timing.sp closed bt and left br open, because its pins were
+   given in the order bs, br, bt, and read -2.7 dB, the track response. The rig now follows the
+   sampler's pin order bs, bt, br and reads -65.85 dB at tt, as the feedthrough bench does.

@@ -148,13 +148,16 @@ Findings
        conversion the bridges close 48 ns before the capture and their gate charge sags vgh and
        kicks the switch body net, so the figure need not be the converter's.
      - major
-     - hold_timing.sp runs the sampler, the ota and set A on the RTL's schedule with a 200 MHz
-       tone, and in every other recorded cycle drops the differential input to zero from 4 ns
-       after the sampling instant to the next track. The difference between the live and the
-       frozen captures at the strobe, fitted as sinusoids in the tone's phase, is the feedthrough
-       in the converter's own timing (benches/hold_timing.py, tests/test_hold_timing.py). The
-       circuit fix for the kick is not made yet.
-     - signoff sim hold_timing (schematic, reset code, ten live and ten frozen cycles): -67.6 dB at tt and -64.3 dB at ff_cold, with fit misfits of -71.0 and -65.6 dB, against -65.9 dB from the static bench at tt. The capture noise is too close to the figure for the 2 dB comparison, so the row stays open in signoff/pending (bench:feedthrough_in_timing).
+     - hold_timing.sp runs the sampler, the ota, both mdac sets and the comparators on the RTL's
+       schedule. After five full cycles, which give the transfer gain, the 200 MHz tone is off at
+       each sampling instant and on through the hold, so the ota output after the hold transfer
+       carries the feedthrough alone, and its tone over the two periods before each strobe is what
+       the strobe and set B capture. A static rig in the same deck (its own sampler, bridge_bias
+       and boost, bridges held closed, the same code) gives the static figure. The worst gated
+       cycle is the in-timing figure, because the feedthrough differs from cycle to cycle with the
+       boost's pump pattern (benches/hold_timing.py, tests/test_hold_timing.py). No circuit change
+       was made, because the in-timing figure is the lower one at every corner.
+     - signoff sim hold_timing (schematic, reset code, 5 full and 10 gated cycles, commit 004ab97): in-timing -66.4, -73.9, -54.5 and -63.3 dB at tt, ss_hot, ss_cold and ff_cold against -65.8, -70.6, -52.3 and -59.4 dB static, a difference of -0.5, -3.3, -2.2 and -3.9 dB. The tone across Cs in the same window is -63.7, -69.2, -54.1 and -62.3 dB, so the kick makes the bridges 2.1 and 1.4 dB worse than static at tt and ss_hot, and the ota's closed-loop response takes 0.2 to 4.6 dB of the 200 MHz tone off before the strobe. The static figure that the rows take is therefore an upper bound at the reset code, but the two do not agree within 2 dB at three corners, so the item stays open in signoff/pending (bench:feedthrough_in_timing).
    * - R16
      - The sfdr deck drove cm1 and cm2 with an 8-period repeat, so both CMFB phases were on
        together from the second cycle and every sfdr figure was void.
