@@ -77,6 +77,10 @@ Crossed corners
      - largest mdac switch resistance
      - 411 ohm
      - ss_cold_passives_low
+   * - boost
+     - largest device stress, vboost, ripple
+     - 1.966 V, 1.796 V (missed), 12.0 mV (missed)
+     - ff_cold_passives_high, ff_hot
 
 feedthrough misses both of its rows at ff_cold_passives_high, where the trim search ends at the
 lowest conductance code, and three other crossed corners end at the highest one (codes 11 and 7
@@ -87,8 +91,12 @@ passives low at ss_cold (70.23 dB) keeps almost no margin to the 70 dB limit, as
 among the locked corners. ota_loop and switches ran on commit bdd5121, after the ota's input pair became 64/0.25 um, and
 bridge_bias_loop and sampler_ac on commit 2512f88, after the bridge_bias slew assist and the
 drawn sampler's schematic changes were merged. sampler_ac and feedthrough ran again on commit
-914ea7f, after the trim centring, and the comparator on commit edaf772. The crossed run of the
-boost is not recorded yet, and stands in ``signoff/pending``.
+914ea7f, after the trim centring, and the comparator on commit edaf772. The boost ran on commit aedece3.
+It keeps every device under 1.98 V at every crossed corner (1.966 V at ff_cold_passives_high,
+the pump pin). At ff_hot, with fast transistors at 1.62 V and 125 C, vboost settles at 1.796 V
+with 12.0 mV of ripple, so it sits on the lower edge of its ±3 % band and misses the 10 mV
+ripple of the plan. The bridge gate level vgh needs less there than at ss_hot, so no locked row
+depends on the last 50 mV. The miss stands in ``signoff/pending``.
 
 Mismatch
 --------
