@@ -157,7 +157,7 @@ Findings
        cycle is the in-timing figure, because the feedthrough differs from cycle to cycle with the
        boost's pump pattern (benches/hold_timing.py, tests/test_hold_timing.py). No circuit change
        was made, because the in-timing figure is the lower one at every corner.
-     - signoff sim hold_timing (schematic, reset code, 5 full and 10 gated cycles, commit 004ab97): in-timing -66.4, -73.9, -54.5 and -63.3 dB at tt, ss_hot, ss_cold and ff_cold against -65.8, -70.6, -52.3 and -59.4 dB static, a difference of -0.5, -3.3, -2.2 and -3.9 dB. The tone across Cs in the same window is -63.7, -69.2, -54.1 and -62.3 dB, so the kick makes the bridges 2.1 and 1.4 dB worse than static at tt and ss_hot, and the ota's closed-loop response takes 0.2 to 4.6 dB of the 200 MHz tone off before the strobe. The static figure that the rows take is therefore an upper bound at the reset code, but the two do not agree within 2 dB at three corners, so the item stays open in signoff/pending (bench:feedthrough_in_timing).
+     - signoff sim hold_timing (schematic, reset code, 5 full and 10 gated cycles, commit 004ab97): in-timing -66.4, -73.9, -54.5 and -63.3 dB at tt, ss_hot, ss_cold and ff_cold against -65.8, -70.6, -52.3 and -59.4 dB static, a difference of -0.5, -3.3, -2.2 and -3.9 dB. The tone across Cs in the same window is -63.7, -69.2, -54.1 and -62.3 dB, so the kick makes the bridges 2.1 and 1.4 dB worse than static at tt and ss_hot, and the ota's closed-loop response takes 0.2 to 4.6 dB of the 200 MHz tone off before the strobe. Closing the bridges three periods earlier (period 1 instead of 4, a copy of the deck) gave -63.8 dB at ff_cold, so the kick's recovery is not what separates the two figures there. The static figure that the rows take is therefore an upper bound at the reset code, but the two do not agree within 2 dB at three corners, so the item stays open in signoff/pending (bench:feedthrough_in_timing).
    * - R16
      - The sfdr deck drove cm1 and cm2 with an 8-period repeat, so both CMFB phases were on
        together from the second cycle and every sfdr figure was void.
