@@ -652,7 +652,8 @@ def floorplan(b, dummy_resistor):
     # ports and probed nets
     ports = ["vdd", "vss", "vboost", "vgh", "inp", "inn", "vcm", "sump", "sumn", "bs", "bt", "br",
              "trim0", "trim1", "trim2", "trim3"]
-    probed = ["a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n", "botp", "botn"] + [
+    probed = ["a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n", "botp", "botn",
+              "gbs", "gbs_b", "gbt", "gbt_b"] + [
         "t%s%s%d" % (stage, side, bit) for stage in "12" for side in "pn" for bit in range(4)]
     for net in ports + probed:
         found = [t for c in all_channels for t in c["tracks"] if t["net"] == net]
