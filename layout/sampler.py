@@ -34,6 +34,10 @@ GAP = 240
 SPINE_ORDER = ["inp", "inn", "bulk", "a1p", "a1n", "b1p", "b1n", "a2p", "a2n", "b2p", "b2n"]
 CAP_NETS = ["vcm", "gbs", "gbs_b", "gbt", "gbt_b", "vdd", "vss"]
 
+# bs and bt inverters, level shifters and drivers, placed under the switches they drive
+EDGE_N = ["Dbsn", "Lbsnb", "Lbsna", "Ibsn", "Ibtn", "Lbtna", "Lbtnb", "Dbtn"]
+EDGE_P = [("vdd", ["Ibsp", "Ibtp"]), ("vboost", ["Dbsp", "Lbspa", "Lbspb", "Lbtpb", "Lbtpa", "Dbtp"])]
+
 # the two sides' bottom-plate, summing and bridge-output tracks are drawn equally long
 PAIRS = [("botp", "botn"), ("sump", "sumn"), ("b2p", "b2n")]
 
@@ -439,7 +443,7 @@ def floorplan(b, dummy_resistor):
     # driver nfets with substrate taps
     nrow = Row("drivers_n")
     x = 0
-    drivers = [n for n, d in devices.items() if d["model"] == "sky130_fd_pr__nfet_01v8"]
+    drivers = [n for n, d in devices.items() if d["model"] == "sky130_fd_pr__nfet_01v8" and n not in EDGE_N]
     for k, name in enumerate(drivers):
         if k % 8 == 0:
             x = b.tap(nrow, x + 300, "vss", "p", "down") + 300
@@ -450,11 +454,12 @@ def floorplan(b, dummy_resistor):
     # pfets, one well for each body net
     prow = Row("drivers_p")
     x = 0
-    for body in ("vdd", "vboost", "vgh"):
+    edge_p = [name for body, names in EDGE_P for name in names]
+    for body in ("vdd", "vgh"):
         start = x
         x = b.tap(prow, x + 400, body, "n", "down") + 200
         for name, d in devices.items():
-            if "pfet" in d["model"] and d["pins"][3] == body and not name.startswith("Mb"):
+            if "pfet" in d["model"] and d["pins"][3] == body and not name.startswith("Mb") and name not in edge_p:
                 x = b.single(prow, name, x + 200)
         prow.wells.append((start, x + 300, body))
         x += 300 + um(2.0)
@@ -525,8 +530,26 @@ def floorplan(b, dummy_resistor):
     left_stack = [nrow, prow, rrow] + dnw_rows + [crow]
     margins = {"resistors": (um(3.0), um(3.0)), "trim1": (um(4.0), um(4.0)), "bulk_cap": (um(6.0), um(6.0))}
 
+    # a short gbs and gbt, because the level shifters' 0.5 um pull-ups set the sampling edge
+    edge = Row("edge")
+    x = b.tap(edge, um(1.0), "vss", "p", "down") + um(1.0)
+    spans = [[um(0.5)]]
+    for name in EDGE_N:
+        x = b.single(edge, name, x + 300, d_dir="up")
+    x += um(2.0)
+    spans[-1] += [x - um(1.5), "p", "vss"]
+    for body, names in EDGE_P:
+        start = x
+        x = b.tap(edge, x + 400, body, "n", "down") + 200
+        for name in names:
+            x = b.single(edge, name, x + 300, d_dir="up")
+        edge.wells.append((start, x + 300, body))
+        spans.append([start + 150, x + 150, "n", body])
+        x += 300 + um(2.0)
+    edge.width = x
+    b.bars(edge, spans)
+
     # sampling capacitors, common centroid under a vcm shield, with their bottom-plate switches
-    cap_rows = []
     sw = Row("switches")
     x = um(4.0)
     x = b.tap(sw, x, "vss", "p", "down") + um(1.0)
@@ -562,7 +585,8 @@ def floorplan(b, dummy_resistor):
         guards.append(x + gap // 2)
         x += gap
     caps.width = x
-    cap_rows = [sw, caps]
+    edge.x = (sw.width - edge.width) // 2
+    cap_rows = [edge, sw, caps]
     plate_low, plate_high = plate[1], plate[3]
 
     # nets shared with the capacitor block run on spines right of the left stack, the others on
@@ -578,14 +602,24 @@ def floorplan(b, dummy_resistor):
         for track in channel["tracks"]:
             count[track["net"]] += 1
     in_caps = {t["net"] for channel in upper for t in channel["tracks"]}
-    order = spine_sequence({n for n in in_caps if count[n] > 1})
+    in_left = {t["net"] for channel in left for t in channel["tracks"]}
+    order = spine_sequence({n for n in in_caps if count[n] > 1 and n in in_left})
     width = max(max(r.width for r in left_stack), max(x for ch in left for t in ch["tracks"] for x in t["xs"]))
     spine_x = width + um(3.0)
     # every spine lies between two vss shields, so no two spines couple
     reach = {net: spine_x + (2 * k + 1) * SPINE_STEP for k, net in enumerate(order)}
     shields = [spine_x + 2 * k * SPINE_STEP for k in range(len(order) - 1)]
     tab_x = [x for net, x, y, d, kind in crow.ends if kind == "metal4"]
-    jumpers = assign_jumpers(left, {n for n in count if count[n] > 1 and n not in in_caps}, tab_x, width)
+    last = len(left) - 1
+    jumpers = assign_jumpers(left, {n for n in count if count[n] > 1 and n not in in_caps},
+                             [(x, last, last) for x in tab_x], width)
+    # nets that stay in the capacitor block join on columns of their own, clear of the top-plate
+    # stubs below the capacitors and of the vcm guard
+    below_caps = len(upper) - 2
+    plate_x = [caps.x + x for net, x, y, d, kind in caps.ends if kind == "metal4"]
+    jumpers.update(assign_jumpers(upper, {n for n in in_caps if count[n] > 1 and n not in in_left},
+                                  [(x, below_caps, below_caps) for x in plate_x] +
+                                  [(guards[0], 0, len(upper) - 1)], sw.width))
     reach.update(jumpers)
     right_edge = max(r.width for r in cap_rows) + um(2.0)
     for channel in left + upper:
@@ -634,7 +668,7 @@ def floorplan(b, dummy_resistor):
     shapes.append(("metal5", 0, shield_low, caps.width, shield_high, "vcm"))
 
     # wells
-    for r in [prow, sw]:
+    for r in [prow, edge, sw]:
         low_y = r.extent(cells_only=True)[1]
         for x1, x2, body in r.wells:
             shapes.append(("nwell", r.x + x1, r.y + low_y - 40, r.x + x2, r.y + r.bar_y + 120, body))
@@ -709,10 +743,9 @@ def assign_jumpers(channels, nets, blocked, width):
     """One metal4 column a net, near the middle of its stubs, never sharing a column with another
     net over the same channels."""
     used = defaultdict(list)
-    last = len(channels) - 1
-    for x in blocked:
+    for x, first, last in blocked:
         for k in range(-2, 3):
-            used[x // 200 + k].append((last, last))
+            used[x // 200 + k].append((first, last))
     jumpers = {}
     # signal-path columns first, each with two free columns either side
     for net in sorted(nets, key=lambda n: (n not in QUIET, n)):
