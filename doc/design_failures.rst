@@ -222,8 +222,7 @@ sfdr on the extracted sampler
    line onto sump alone. The eight DC levels then converted with a hold-transfer gain of 1.046
    and an offset of -14 mV, which also put the -0.55 V input of ota_settle outside the multiply
    range (the residues grew to -1.7 V and the bench read 40.6 ns). The converter configuration
-   keeps the schematic sampler until the layout is mended, and the item is open in
-   signoff/pending.
+   kept the schematic sampler until the entries below were mended.
 
 Resistor fault not simulated
    The first planted layout fault drew a bridge segment from the dummy resistor's cell. LVS
@@ -249,13 +248,24 @@ HD2 from the trim gate jumpers
    jumpers ran beside the signal-path jumpers with up to 5.9 fF more on one side. Two free jumper
    columns now flank every signal-path jumper, and HD2 is -60.1 dB (sfdr 52.6 dB at tt).
 
-Sampling-edge delay on the drawn sampler (open)
-   On the drawn sampler the bottom-plate gate crosses 1.35 V 5.9 ns after bs, against 0.69 ns on
-   the schematic, because the bs level shifter's 0.5 um pull-up charges about 45 fF of wiring to
-   the drivers in the cell's 450 um height. Slow drift on vboost then moves the sampling instant,
-   and the spurs next to the tone hold sfdr at 52.6 dB at tt. Pull-ups of 2/0.3 um halved the
-   delay but raised HD3 to -50.5 dB for a reason not found, and were withdrawn. Placing the bs
-   level shifter and driver next to the bottom-plate switches is the next step.
+Sampling-edge delay on the drawn sampler
+   On the drawn sampler the bottom-plate gate crossed 1.35 V 5.9 ns after bs, against 0.69 ns on
+   the schematic. The bs and bt drivers stood in the bottom rows, 450 um from the switches, so
+   the level shifter's outputs carried 122 and 95 fF of wiring (34 fF between them) and gbs
+   185 fF, all charged through the 0.5 um pull-ups and the driver. Slow drift on vboost then
+   moved the sampling instant, and the spurs next to the tone held sfdr at 52.6 dB at tt.
+   Pull-ups of 2/0.3 um halved the delay but raised HD3 to -50.5 dB for a reason not found, and
+   were withdrawn. The inverters, level shifters and drivers of bs and bt now form a row under
+   the switches, with 15 and 12 fF on the level shifter's outputs and 56 fF on gbs, and the edge
+   arrives 1.30 ns after bs (sampling_edge, extracted). sfdr at tt is 54.1 dB, with HD2 at
+   -78.8 dB and HD3 at -54.1 dB (sfdr in the converter, extracted sampler).
+
+HD3 of the drawn sampler at ss_cold (open)
+   With the sampling edge mended, HD3 is the largest spur of the drawn sampler in the converter
+   at tt, ss_cold and ff_cold, and it holds sfdr at 49.1 dB at ss_cold (held HD3 -46.9 dB) and
+   52.4 dB at ff_cold, against 65.1 and 67.5 dB on the schematic. The held figure is as large as
+   at the ota output, so HD3 arises before the hold transfer. The converter keeps the schematic
+   sampler until it is found.
 
 OTA and mdac
 ------------

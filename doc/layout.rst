@@ -11,10 +11,10 @@ GDS with KLayout. Neither the GDS nor the extracted netlist is committed.
 .. image:: sampler_layout.png
    :width: 60 %
 
-The cell measures 175.7 by 450.1 um (79,084 um\ :sup:`2`). It is signed off on its own in
+The cell measures 163.7 by 449.9 um (73,656 um\ :sup:`2`). It is signed off on its own in
 ``signoff/sampler.toml``. The converter configuration ``signoff/azurite.toml`` still simulates
-the sampler's schematic, because in the converter the drawn sampler meets the sfdr row with
-less margin than the project wants (below).
+the sampler's schematic, because in the converter the drawn sampler misses the sfdr row at
+ss_cold (below).
 
 Floorplan
 ---------
@@ -28,9 +28,9 @@ The blocks are stacked in rows, each with a routing channel below and above it. 
    * - Row
      - Contents
    * - Driver nfets
-     - the nfets of the bs, bt, br and trim drivers, with a substrate tap bar on vss
+     - the nfets of the br and trim drivers, with a substrate tap bar on vss
    * - Driver pfets
-     - the pfets in three n-wells by body net (vdd, vboost, vgh), each with its own tap bar.
+     - the pfets in two n-wells by body net (vdd, vgh), each with its own tap bar.
        The vdd well also holds the four small pfet halves of the cross gates.
    * - Resistors
      - R_b folded in five, R_iso and R_2, then the r segments of bridge 1 and of bridge 2, each
@@ -41,6 +41,9 @@ The blocks are stacked in rows, each with a routing channel below and above it. 
        bulk, tapped by a bar above each row. The n-well ring is tied to vdd.
    * - C_bulk
      - the 1 pF body capacitor, bulk to vss
+   * - Switch drivers
+     - the inverters, level shifters and drivers of bs and bt: the nfets, then a vdd well and a
+       vboost well, centred under the bottom-plate switches
    * - Bottom-plate switches
      - Mbs and Mbt of both sides, mirrored about the vdd well that holds the pfet halves
    * - Capacitors
@@ -50,9 +53,15 @@ Every device terminal leaves on metal2 to a metal3 track in the channel next to 
 sends its upward terminals to the lower half of the channel above and its downward terminals
 to the upper half of the channel below, so no two stubs cross. Tracks whose spans do not
 overlap share a height. The tracks of a net in different channels are joined by one metal4
-column near the middle of its terminals. Nets that also reach the capacitor block (vdd, vss,
-vcm, the switch gates and the bridge outputs b2p and b2n) run on metal4 spines along the right
-edge. Ports are labelled on metal3 in the signal order of the schematic.
+column near the middle of its terminals. Nets that reach both the capacitor block and the rows
+below it (vdd, vss and the bridge outputs b2p and b2n) run on metal4 spines along the right
+edge. Ports are labelled on metal3 in the signal order of the schematic, and the gate nets of
+the bottom-plate switches (gbs, gbs_b, gbt, gbt_b) are labelled for probing.
+
+The bs and bt drivers sit directly under the switches they drive, so gbs, gbt, their inverses
+and vboost stay in the capacitor block and are joined by columns of their own. The level
+shifters pull their outputs up through 0.5 um pfets, and with the drivers in the bottom rows
+those outputs carried 95 to 122 fF of wiring, which put the sampling edge 5.9 ns after bs.
 
 The capacitor block is kept away from the input side. Its upper channel, which carries b2p and
 b2n, is covered by the metal5 shield, and a metal4 strip on vcm runs between those tracks and
@@ -109,7 +118,7 @@ Matching
      - every bridge and trim nfet in one deep n-well, on the body net bulk
    * - Bottom-plate switches
      - mirrored about their pfet well, with the two sides' tracks drawn equally long, so that
-       botp and botn carry 68.4 and 73.0 fF and sump and sumn 19.9 and 19.3 fF
+       botp and botn carry 68.5 and 70.9 fF and sump and sumn 20.1 and 19.5 fF
 
 Extraction
 ----------
@@ -129,10 +138,9 @@ Figures
 -------
 
 All figures are from the extracted layout in ``signoff run signoff/sampler.toml`` of
-2026-12-21 on commit c206eba (the layout of commit 30cfd8d with 2/0.3 um pull-ups in the bs
-level shifter, which the hold-mode rows do not reach), in which DRC (Magic and KLayout), LVS, the planted layout fault
-and every row passed. The untrimmed, in-phase and quadrature parts are from the same bench in
-the converter configuration (below), whose 27 C figures agree with the row.
+2026-12-21 on commit 376025f, in which DRC (Magic and KLayout), LVS, the planted layout fault
+and every row passed. The bench prints the untrimmed, in-phase and quadrature parts beside the
+row's figure.
 
 .. list-table:: feedthrough_27c, hold mode, 200 MHz, 1 Vppd, after trim at 1.8 V and 27 C
    :header-rows: 1
@@ -146,28 +154,28 @@ the converter configuration (below), whose 27 C figures agree with the row.
      - Limit
    * - tt
      - 3
-     - -70.40 dB
-     - -72.97 dB
-     - -73.92 dB
-     - -80.06 dB
+     - -70.31 dB
+     - -72.81 dB
+     - -73.75 dB
+     - -79.91 dB
      - -60 dB
    * - ss (ss_hot, ss_cold)
      - 15
-     - -71.20 dB
-     - -68.64 dB
-     - -68.91 dB
-     - -80.86 dB
+     - -71.06 dB
+     - -68.59 dB
+     - -68.87 dB
+     - -80.71 dB
      - -60 dB
    * - ff_cold
      - 5
-     - -66.76 dB
-     - -70.69 dB
-     - -71.71 dB
-     - -77.47 dB
+     - -66.70 dB
+     - -70.51 dB
+     - -71.55 dB
+     - -77.24 dB
      - -60 dB
 
-At ss the search ends at the last code and the trimmed figure is 2.6 dB above the untrimmed one,
-because the search's own figure at code 15 (-72.39 dB) and the confirming run disagree.
+At ss the search ends at the last code and the trimmed figure is 2.5 dB above the untrimmed one,
+because the search's own figure at code 15 (-72.28 dB) and the confirming run disagree.
 
 The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the same case.
 
@@ -177,7 +185,7 @@ The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the sa
    * - Quantity
      - Value
    * - all wiring capacitance (sampler.wiring_fF)
-     - 6,815 fF
+     - 6,029 fF
    * - largest coupling from an input-side net (inp, inn, a1p to b2n, the t nodes) into botp,
        botn, sump or sumn (coupling bench)
      - no capacitor extracted, 0 fF (limit 0.1 fF)
@@ -188,12 +196,21 @@ The row sets each corner's temperature to 27 C, so ss_hot and ss_cold run the sa
    * - total on inp, inn
      - 15.0, 15.1 fF
    * - total on a1p, a1n, b1p, b1n
-     - 161.8, 166.7, 145.1, 146.0 fF
+     - 161.2, 166.0, 144.8, 145.9 fF
    * - total on a2p, a2n, b2p, b2n
-     - 168.7, 176.0, 279.0, 277.4 fF
+     - 167.2, 175.1, 280.2, 278.8 fF
+   * - total on gbs, gbs_b, gbt, gbt_b
+     - 56.1, 20.3, 28.9, 19.6 fF
+   * - total on the bs level shifter's outputs (driver gate, other side)
+     - 15.1, 12.1 fF
    * - largest difference between the two sides' capacitance to one gate net (gtr0 to gtr3,
        gbr, gbs, gbt)
-     - 2.3 fF (gbr)
+     - 2.4 fF (gtr0)
+
+The gate nets of the bottom-plate switches carried 156 to 202 fF and the bs level shifter's
+outputs 122 and 95 fF while the drivers stood in the bottom rows (commit 854b924). The largest
+side difference moved from gbr to gtr0 with the jumper columns, because the column next to the
+last signal-path column (t2p3) now carries gtr0.
 
 The coupling bench (``benches/coupling.py``) reads the extracted netlist, prints the capacitance
 from every input-side net into each bottom-plate and summing net, and fails when one of those
@@ -202,12 +219,45 @@ outside its coupling range of the capacitor block, and the vcm guards and strip 
 bridge output from the other side's plates. The pairs
 b2p to botp and b2n to botn are the fringe of Cs itself and are left out of the limit.
 
+.. list-table:: Sampling edge at tt, from bs or bt crossing vdd/2 to the switch gate crossing 1.35 V
+   :header-rows: 1
+
+   * - Edge
+     - Schematic
+     - Drivers in the bottom rows (commit 854b924)
+     - Drivers under the switches (commit 376025f)
+   * - bs falls, gbs falls (sampling instant)
+     - 0.69 ns
+     - 5.93 ns
+     - 1.30 ns
+   * - bs rises, gbs rises
+     - 0.20 ns
+     - 0.72 ns
+     - 0.31 ns
+   * - bt rises, gbt rises
+     - 0.13 ns
+     - 0.77 ns
+     - 0.25 ns
+   * - bt falls, gbt falls
+     - 0.43 ns
+     - 5.22 ns
+     - 1.23 ns
+   * - gbs falls from 1.6 to 0.4 V
+     - 0.19 ns
+     - 1.14 ns
+     - 0.37 ns
+
+The delays are from ``signoff sim signoff/sampler.toml sampling_edge --corner tt`` (extracted,
+and with ``--schematic``), with vboost from a 1.85 V source and bs and bt driven through 1 kohm.
+The lvt switches open near vcm plus a threshold, so each gate is timed at 1.35 V.
+
 In the converter configuration
 ------------------------------
 
 The figures below are from the converter configuration with the sampler's layout key set
 (``signoff sim signoff/dev_layout.toml BENCH --corner C``, a copy of ``signoff/azurite.toml``
-with the key), so the sampler is the extracted layout and every other block a schematic.
+with the key), so the sampler is the extracted layout and every other block a schematic. On
+commit 376025f sfdr ran at all four corners and dc_levels at tt.
 
 .. list-table:: sfdr and dc_levels at tt
    :header-rows: 1
@@ -252,23 +302,80 @@ with the key), so the sampler is the extracted layout and every other block a sc
      - 133.3 mV
      - 2.08 LSB
      - -0.13 %
+   * - as above, with the bs and bt drivers under the switches (commit 376025f)
+     - 54.08 dB
+     - -78.8 dB
+     - -54.1 dB
+     - 54.7 dB
+     - 161.4 mV
+     - 2.08 LSB
+     - -0.13 %
 
 The narrow top-plate contact brought the hold-transfer gain from 1.046 to 1.009 (slope ratio of
 dc_levels) and the shielded summing tracks removed the offset from the gbt line. The HD2 came
 from the trim gate lines (gtr0 to gtr2), whose jumper columns ran next to those of the signal
 path with up to 5.9 fF more on one side than on the other. With the jumpers spaced, the largest
-spur of the sfdr record lies next to the tone (bins 24 and 26 at -54.6 and -52.6 dB), from a
-phase of the held samples that drifts by about 0.2 degrees every 17 samples. The sampling edge
-(gbs) falls about 2.5 ns after bs on the layout against 0.6 ns on the schematic, because the
-level shifter's 0.5 um pull-up charges the driver gates through 45 fF of drawn wiring, and a
-delay that long turns the slow settling of vboost into a drifting sampling instant. Pull-ups of
-2/0.3 um in the bs level shifter halved the delay (3.1 ns against 5.9 ns on this layout, from
-bs to gbs at 1.35 V) but raised HD3 to -50.5 dB (sfdr 50.46 dB, HD2 -64.6 dB, held sfdr
-51.4 dB), so the level shifter keeps its 0.5 um pull-ups and the sampling edge stays open.
+spur of the sfdr record lay next to the tone (bins 24 and 26 at -54.6 and -52.6 dB), from a
+phase of the held samples that drifted by about 0.2 degrees every 17 samples. The sampling edge
+then arrived 5.9 ns after bs, and a delay that long turns the slow settling of vboost into a
+drifting sampling instant. Pull-ups of 2/0.3 um in the bs level shifter halved the delay but
+raised HD3 to -50.5 dB (sfdr 50.46 dB, HD2 -64.6 dB, held sfdr 51.4 dB), so the level shifter
+keeps its 0.5 um pull-ups, and the drivers moved under the switches instead (1.30 ns).
 
-The endpoint error of 2.08 LSB comes from one code (level 5, 286 against 288.1 on the endpoint
-line), while the two end codes rose by one against the run before. It meets the 3 LSB row but
-not the 1.5 LSB the project aims at.
+With the drivers under the switches the spurs next to the tone are gone at tt, and the largest
+spur at tt, ss_cold and ff_cold is HD3 (bin 11). The held HD3 is as large as at the ota output,
+so it arises before the hold transfer. At ss_hot the largest spur still lies next to the tone
+(bin 24).
+
+.. list-table:: sfdr of the drawn sampler (commit 376025f) in the converter
+   :header-rows: 1
+
+   * - Corner
+     - sfdr
+     - HD2
+     - HD3
+     - held sfdr
+     - held tone
+     - sampling edge
+   * - tt
+     - 54.08 dB
+     - -78.8 dB
+     - -54.1 dB
+     - 54.7 dB
+     - 161.4 mV
+     - 1.30 ns
+   * - ss_hot
+     - 54.24 dB
+     - -71.4 dB
+     - -55.2 dB
+     - 52.7 dB
+     - 125.3 mV
+     - 1.46 ns
+   * - ss_cold
+     - 49.12 dB
+     - -71.6 dB
+     - -49.1 dB
+     - 46.9 dB
+     - 125.3 mV
+     - 1.66 ns
+   * - ff_cold
+     - 52.39 dB
+     - -72.1 dB
+     - -52.4 dB
+     - 52.9 dB
+     - 200.3 mV
+     - 1.16 ns
+
+The schematic sampler gave 65.4, 71.8, 65.1 and 67.5 dB at the four corners in the .ci/run of
+commit 313edad (65.9 dB at tt on commit d5f207e), with the sampling edge 0.69, 0.77, 0.83 and
+0.62 ns after bs (sampling_edge, schematic). At ss_cold the drawn sampler misses
+the 50 dB row, so the converter configuration keeps the schematic sampler.
+
+On commit 30cfd8d the endpoint error of 2.08 LSB came from level 5 (286 against 288.1 on the
+endpoint line). With the drivers under the switches the codes are 52, 974, 130, 863, 289, 748,
+478 and 556, and the error of 2.08 LSB again comes from level 5 (289 against 291.1), so the
+sampling edge does not set it. It meets the 3 LSB row but not the 1.5 LSB the project aims at.
+The five mismatch samples of the same run give 1.33 to 2.52 LSB.
 
 .. list-table:: Hold-mode feedthrough of the extracted sampler after trim (limit -60 dB at 27 C, -54 dB elsewhere)
    :header-rows: 1
@@ -303,8 +410,8 @@ not the 1.5 LSB the project aims at.
      - -63.64 dB
 
 The ss_hot and ss_cold runs gave the same figures, because each point sets its temperature.
-The feedthrough is from commit 30cfd8d. The level shifter change moves only the sampling edge,
-which the hold-mode bench does not reach.
+The feedthrough away from 27 C is from commit 30cfd8d and was not run again on commit 376025f,
+whose 27 C figures (first table) lie within 0.2 dB of these.
 
 Differences from the schematic
 ------------------------------

@@ -32,8 +32,9 @@ decisions at ±Vref/4 follow, and the sequencer adds the redundant decisions int
 All figures come from the schematic (transistors with junction areas, and the sequencer's RTL
 through d_cosim). The sampler is drawn in Magic and passes its own sign-off on the extracted
 layout (`signoff/sampler.toml`, figures in `doc/layout.rst`), but the converter configuration
-still simulates its schematic, because the extracted sampler gives 52.6 dB of sfdr at tt in the
-converter against 65.9 dB on the schematic (`signoff/pending`). The schematic sampler has lost
+still simulates its schematic, because in the converter the extracted sampler gives 49.1 dB of
+sfdr at ss_cold, under the 50 dB row, and 54.1 dB at tt against 65.9 dB on the schematic
+(`signoff/pending`). The schematic sampler has lost
 its wire estimates to the layout's LVS.
 
 Every figure below comes from the `.ci/run` of 2026-12-21 on commit 2f147bd in a fresh clone
