@@ -132,7 +132,8 @@ folded one. ``signoff`` matches this netlist against the schematic
 and checks that it holds Magic's own capacitance, then simulates it.
 
 The extracted netlist keeps the schematic's net names for the ports and for the labelled inner
-nets (a1p to b2n, the t nodes of both trim arrays, botp and botn), which the benches probe.
+nets (a1p to b2n, the t nodes of both trim arrays, botp, botn and the four switch gate nets),
+which the benches probe.
 
 Figures
 -------
