@@ -264,8 +264,12 @@ HD3 of the drawn sampler at ss_cold (open)
    With the sampling edge mended, HD3 is the largest spur of the drawn sampler in the converter
    at tt, ss_cold and ff_cold, and it holds sfdr at 49.1 dB at ss_cold (held HD3 -46.9 dB) and
    52.4 dB at ff_cold, against 65.1 and 67.5 dB on the schematic. The held figure is as large as
-   at the ota output, so HD3 arises before the hold transfer. The converter keeps the schematic
-   sampler until it is found.
+   at the ota output, so HD3 arises before the hold transfer. With the 538 extracted wiring
+   capacitors of the input side (inp, inn, a1p to b2n and the t nodes, the Cs fringe kept)
+   removed from a copy of the netlist, ss_cold gave 50.6 dB with HD3 at -50.6 dB and the held
+   tone at 211 mV against 125 mV. That wiring costs most of the tone but only 1.5 dB of HD3, so
+   the rest lies elsewhere in the drawn sampler. The converter keeps the schematic sampler until
+   it is found.
 
 OTA and mdac
 ------------

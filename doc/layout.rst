@@ -372,6 +372,11 @@ commit 313edad (65.9 dB at tt on commit d5f207e), with the sampling edge 0.69, 0
 0.62 ns after bs (sampling_edge, schematic). At ss_cold the drawn sampler misses
 the 50 dB row, so the converter configuration keeps the schematic sampler.
 
+A copy of the extracted netlist without the 538 wiring capacitors of the input side (inp, inn,
+a1p to b2n and the t nodes, with the Cs fringe kept) gave 50.61 dB at ss_cold, with HD3 at
+-50.6 dB, HD2 at -80.4 dB and the held tone at 211.2 mV. The input-side wiring thus sets most
+of the tone loss against the schematic but only 1.5 dB of the HD3.
+
 On commit 30cfd8d the endpoint error of 2.08 LSB came from level 5 (286 against 288.1 on the
 endpoint line). With the drivers under the switches the codes are 52, 974, 130, 863, 289, 748,
 478 and 556, and the error of 2.08 LSB again comes from level 5 (289 against 291.1), so the
