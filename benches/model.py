@@ -29,9 +29,9 @@ TRIM_HZ = 200e6
 FRAME_HZ = 125e6 / 250
 SNDR_SAMPLES = 64
 SNDR_CYCLES = 31609
-TRIM_SAMPLES = 64
+TRIM_SAMPLES = 32
 TRIM_CYCLES = 7
-SWEEP_STEP = 2e-3
+SWEEP_STEP = 4e-3
 SWEEP_SPAN = 40e-3
 STROBE = 16e-9
 
@@ -578,12 +578,14 @@ def main():
     points, vrefp, vrefn = transistor_codes()
     whole = cpu_seconds() - begin
 
-    # the model at the same levels, noise off
+    # the model at the same levels, noise off; this run also gives the sampler's feedthrough of a
+    # 1 Vppd 200 MHz tone at the corner's own temperature
     begin = cpu_seconds()
     references = ["+vrefp=%g" % vrefp, "+vrefn=%g" % vrefn]
     with open(os.path.join(folder(), "levels.txt"), "w") as handle:
         handle.write("".join("%.9f\n" % volts for volts, _ in points))
-    pairs, _ = run_model(parameters_path, "model_levels.txt", ["+levels=levels.txt"] + references)
+    pairs, here = run_model(parameters_path, "model_levels.txt",
+                            ["+levels=levels.txt", "+frequency=%g" % TRIM_HZ] + references)
     model = {round(level, 6): code for level, code in pairs}
     transistor = {round(volts, 6): code for volts, code in points}
 
@@ -602,10 +604,6 @@ def main():
                                     "+samples=%d" % TRIM_SAMPLES, "+temperature=27"] + references)
     amplitudes = {code: measure.tone_amplitude([c for k, c in pairs if int(k) == code], TRIM_CYCLES) for code in range(16)}
     chosen = measure.least(amplitudes)
-
-    # the sampler's feedthrough at the corner's own temperature
-    _, here = run_model(parameters_path, "model_feedthrough.txt",
-                        ["+levels=levels.txt", "+frequency=%g" % TRIM_HZ] + references)
     model_cpu = cpu_seconds() - begin
 
     for index, (volts, code) in enumerate(points, 1):
