@@ -479,3 +479,28 @@ Held voltage as a stand-in for the sampled input
    the live and the frozen captures as sinusoids in the tone's phase at the sampling instant and
    takes their difference (-64.3 dB at tt with ten cycles, against -65.87 dB from the static
    bench at the reset code).
+
+Model
+-----
+
+Bridge resistances at the common mode
+   Taken from operating points with a small differential input, r(code) of 339 ohm against an
+   r_sw of 499 ohm put the hold residue at -41 dB at tt, where the feedthrough bench reads
+   -65.9 dB. Bridge 1's switches see the whole swing and their resistance falls to 295 ohm at
+   0.43 V on the pins, so the bridges balance near 0.3 V and only on average over a 1 Vppd tone.
+   The bench now sweeps the level in hold and the model takes bridge 1's r_sw at each level, with
+   the fundamental of the residue over the tone's swing.
+
+Summing-node charge taken from an unsettled output
+   The first ota model recomputed the island's charge from the output at every switch edge. At
+   the bridges' close, one period after the sampler joined the summing nodes, the output had
+   settled only 92 %, and the held charge was lost (codes 18 to 22 off at the small levels, and
+   each code depended on the level before it). The island's charge is now kept as state, changed
+   only by the capacitors that join or leave it, and cleared when it empties, as eq does.
+
+Static residue against the transient feedthrough
+   With the static residue and one code-independent term measured at the reset code, the model
+   keeps trim code 13 at tt, where the transient feedthrough deck reads -62.15 dB against
+   -66.13 dB at code 1. The code dependence at 200 MHz lies in the bridges' own delays (the
+   quadrature part changes sign across the codes), which the DC operating points cannot give.
+   Not fixed; the trim target is not built on this model (signoff/pending).

@@ -1,0 +1,122 @@
+Real-number model
+=================
+
+The model in ``model/`` is SystemVerilog with real-valued voltages, one module a block, joined in
+``azurite_model`` by the sequencer's own RTL (``rtl/sequencer.sv``, unchanged). It runs in Icarus
+(``iverilog -g2012``, ``make model``). Every voltage in it is differential. Its parameters are
+measured by the ``model`` bench at the corner it runs at, written to ``model.parameters`` in the
+run folder and read by the model at start-up, in the same run. No parameter is typed in.
+
+The input is given as a tone (offset, amplitude, frequency and phase of the driver's
+differential voltage behind its 50 ohm), so that the sampler can take its value at any instant
+without a fine time step. Noise comes from ``$dist_normal`` with the seed of ``+seed`` and is
+switched on with ``+noise``.
+
+Blocks and equations
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Module
+     - Equations
+     - Parameters and their source
+   * - ``sampler``
+     - Track: first-order response ``G / (1 + j f / f3db)``, HD2 growing with the amplitude and
+       HD3 with its square. Sampling instant: ``bs`` falling plus the driver's delay, with kT/C
+       noise of ``2 kT / Cs``. Hold: the top plates go to the residue of the two bridges,
+       bridge 1 with ``r1(code, v)`` and ``r_sw1(v)`` at the level ``v`` on the pins, bridge 2
+       with ``r(code)`` and ``r_sw`` at the input common mode. Each bridge's residue is
+       ``(r_sw - r) / (r_sw + r)``, about ``(r_sw - r) / 2r``, and the two multiply through the
+       dividers of ``r_iso`` and ``r2``. A tone takes the fundamental of that residue over its
+       swing, plus a term that grows with frequency and does not follow the trim.
+     - ``sampler_ac.sp`` (gain, f3db); a track transient of a 1 Vppd 246.948 MHz tone (HD2,
+       HD3, delay from ``bs`` to the switch gate); hold-mode DC sweeps at -40, 27 and 125 C
+       (``r``, ``r_sw``, ``r_iso``, ``r2``); one transient of ``benches/feedthrough.py``'s deck at
+       the reset code (the term beside the bridges); a transient of the hold timing at four DC
+       levels (what the timing adds to the static residue); ``Cs`` from the netlist's geometry
+       at the corner's capacitor model.
+   * - ``ota``
+     - Sets A and B and the sampler's capacitor on the summing nodes. Every capacitor keeps its
+       voltage while a plate floats. The island on the summing nodes keeps its charge while its
+       members change, and ``sum(C (v_sum - u)) + C_in v_sum = Q`` with ``v_sum`` from the ota's
+       DC transfer gives the output. The output settles to it with the loop's time constant, and
+       each capture adds kT/C of both capacitors of a set and the ota's noise.
+     - DC sweep of the ota with its common mode held (input for each output level);
+       ``ota_loop.sp`` (crossover, ``tau = 1 / (2 pi f_c)``); ``ota_noise.sp`` (noise);
+       ``Cs`` and ``Cf`` of the mdac from the netlist; ``C_in`` from the top level's wiring.
+   * - ``ladder``
+     - Taps as fractions of ``vrefp - vrefn``.
+     - Operating point of the ladder with its comparators.
+   * - ``comparator``
+     - ``q = (out - threshold - offset) > 0`` at the rising edge of ``ck``.
+     - A rising sweep of one 4 mV step a strobe around each threshold, with the ladder on the
+       threshold inputs and a kit inverter on ``ck``.
+   * - ``azurite_model``
+     - The blocks and ``rtl/sequencer.sv``.
+     - none
+   * - ``model_tb``
+     - DC levels from a file (``+levels``), a tone (``+tone``), or the production trim
+       (``+trim``: ``test_hold`` with a tone at every trim code).
+     -
+
+The hold residue is nonlinear. At the reset code and 27 C, bridge 1's ``r_sw`` falls from 496
+to 295 ohm between 0.02 and 0.43 V on the pins, while ``r`` stays within 2 %, so the bridges
+balance at about 0.3 V and only on average over a 1 Vppd tone. At the common mode alone the
+residue is -41 dB (tt).
+
+The bench
+---------
+
+``benches/model.py`` is the command bench ``model`` of ``signoff/azurite.toml``. It writes its
+decks in the run folder with ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, runs
+``benches/dc_levels.sp`` through the same netlist for the transistors' codes of the eight DC
+levels (``benches/endpoint.py`` reads them), and runs the model at the same inputs at the
+sampling instants with the noise off. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``code_error_lsb``
+     - largest difference between the model's and the transistors' codes at the eight levels
+   * - ``sndr_db``
+     - the model's SNDR of 64 coherent samples of 246.9453 MHz (31609 cycles), 1 Vppd, noise on
+   * - ``ft_untrimmed_db``
+     - the model's hold feedthrough of a 1 Vppd 200 MHz tone at the reset code, at the corner's
+       temperature
+   * - ``ft_trimmed_db``
+     - the same at the code that the model's production trim keeps
+   * - ``trim_code``, ``trimN_amplitude``
+     - the trim: ``test_hold``, 24 conversions at each code of a tone 5/24 of the frame rate above
+       200 MHz, at 27 C and the corner's supply; the amplitude of the tone in the codes
+
+Runs and figures
+----------------
+
+Each row is one ``signoff sim signoff/azurite.toml model --corner C --out build/sim_model_C``
+on commit 56c2c41 or later (schematic netlists; the model's figures are the model's, the codes
+beside them the schematic's).
+
+RESULTS
+
+Known limits
+------------
+
+The model's feedthrough against the trim code does not follow the transistors. At tt and 27 C
+the feedthrough deck of ``benches/feedthrough.py`` with the sixteen codes side by side gives its
+least feedthrough at code 1 (-66.13 dB) and -62.15 dB at code 13, where the model gives
+-69.6 dB and keeps code 13 (schematic). In the transient the quadrature part moves from -7.8e-4
+at code 8 to +4.7e-4 at code 7 and the in-phase part never changes sign, so the bridges' own
+delays at 200 MHz set the code dependence, which DC operating points cannot give. The model's
+figure is exact at the reset code, where its extra term is measured.
+
+The model's hold transfer is 0.19 % above the transistors' at the full-scale levels and 0.3 mV
+further from zero at the two small levels, at tt. The capacitor ratio (``Cs`` of 600.25 fF
+against 596.34 fF of set A), the ota's DC transfer and the residue in the hold timing are in
+the model, and the difference is not explained yet. It gives the 2 LSB of ``code_error_lsb``
+at tt, against the 1 LSB of the specification's row.
+
+The model has no slewing, no kick-back of the comparators and no mismatch.
