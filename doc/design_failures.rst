@@ -500,7 +500,7 @@ Summing-node charge taken from an unsettled output
 
 Static residue against the transient feedthrough
    With the static residue and one code-independent term measured at the reset code, the model
-   keeps trim code 13 at tt, where the transient feedthrough deck reads -62.15 dB against
-   -66.13 dB at code 1. The code dependence at 200 MHz lies in the bridges' own delays (the
+   keeps trim code 15 at tt and reads -73.3 dB there, where the transient feedthrough deck reads
+   -65.23 dB against -66.13 dB at code 1. The code dependence at 200 MHz lies in the bridges' own delays (the
    quadrature part changes sign across the codes), which the DC operating points cannot give.
    Not fixed; the trim target is not built on this model (signoff/pending).

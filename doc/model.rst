@@ -64,7 +64,7 @@ Blocks and equations
 The hold residue is nonlinear. At the reset code and 27 C, bridge 1's ``r_sw`` falls from 496
 to 295 ohm between 0.02 and 0.43 V on the pins, while ``r`` stays within 2 %, so the bridges
 balance at about 0.3 V and only on average over a 1 Vppd tone. At the common mode alone the
-residue is -41 dB (tt).
+residue is -41 dB (an operating point at tt).
 
 The bench
 ---------
@@ -96,22 +96,58 @@ sampling instants with the noise off. It prints:
 Runs and figures
 ----------------
 
-Each row is one ``signoff sim signoff/azurite.toml model --corner C --out build/sim_model_C``
-on commit 56c2c41 or later (schematic netlists; the model's figures are the model's, the codes
-beside them the schematic's).
+Each row is one ``signoff sim signoff/azurite.toml model --corner C --out build/sim_model_C`` of
+the bench at commit d5d1346. The codes, sndr_db and the ft figures are the model's, with the
+parameters that the same run measured on the schematic netlists. The transistor codes and the
+transient feedthrough in parentheses are the schematic's. The trim runs at 27 C, so ft_trimmed_db
+at a hot or cold corner is the feedthrough there of the code kept at 27 C.
 
-RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code_error_lsb
+     - Model / transistor codes at the eight levels
+     - sndr_db
+     - ft_untrimmed_db (transient at the reset code)
+     - trim_code, ft_trimmed_db
+     - CPU-seconds: blocks + model + whole circuit
+   * - tt
+     - 2
+     - 53/54 971/969 131/132 859/858 291/291 745/745 477/477 554/554
+     - 53.94
+     - -65.79 (-65.88)
+     - 15, -73.28
+     - 96 + 24 + 828
+   * - ss_hot
+     - 1
+     - 53/54 970/969 131/132 859/858 291/291 745/745 477/477 554/554
+     - 51.68
+     - -70.92 (-70.97)
+     - 3, -62.01
+     - 81 + 16 + 644
+   * - ss_cold
+     - 1
+     - 55/56 968/968 132/133 858/858 291/291 745/745 477/477 554/554
+     - 53.30
+     - -52.84 (-52.86)
+     - 9, -57.04
+     - 88 + 18 + 630
+
+The CPU time is that of the run's own processes, on a machine shared with other runs. The block
+runs and the model together take 97 to 120 CPU-seconds at tt and the slow corners, against the
+2 CPU-minutes planned, and the whole-circuit run 10.5 to 13.8 CPU-minutes.
 
 Known limits
 ------------
 
-The model's feedthrough against the trim code does not follow the transistors. At tt and 27 C
-the feedthrough deck of ``benches/feedthrough.py`` with the sixteen codes side by side gives its
-least feedthrough at code 1 (-66.13 dB) and -62.15 dB at code 13, where the model gives
--69.6 dB and keeps code 13 (schematic). In the transient the quadrature part moves from -7.8e-4
+The model's feedthrough against the trim code does not follow the transistors. The deck of
+``benches/feedthrough.py`` with one rig for each of the sixteen codes, run once by hand at tt,
+1.8 V and 27 C with the search's vboost source, gives its least feedthrough at code 1 (-66.13 dB) and -65.23 dB at code 15, where the model gives
+-73.3 dB and keeps code 15 (schematic). In the transient the quadrature part moves from -7.8e-4
 at code 8 to +4.7e-4 at code 7 and the in-phase part never changes sign, so the bridges' own
 delays at 200 MHz set the code dependence, which DC operating points cannot give. The model's
-figure is exact at the reset code, where its extra term is measured.
+figure matches the transient at the reset code, where its extra term is measured.
 
 The model's hold transfer is 0.19 % above the transistors' at the full-scale levels and 0.3 mV
 further from zero at the two small levels, at tt. The capacitor ratio (``Cs`` of 600.25 fF
