@@ -133,10 +133,20 @@ at a hot or cold corner is the feedthrough there of the code kept at 27 C.
      - -52.84 (-52.86)
      - 9, -57.04
      - 88 + 18 + 630
+   * - ff_cold
+     - 1
+     - 53/54 971/970 131/132 859/859 291/292 744/744 477/477 554/553
+     - 55.23
+     - -58.93 (-59.01)
+     - 11, -56.70
+     - 106 + 20 + 855
 
 The CPU time is that of the run's own processes, on a machine shared with other runs. The block
-runs and the model together take 97 to 120 CPU-seconds at tt and the slow corners, against the
-2 CPU-minutes planned, and the whole-circuit run 10.5 to 13.8 CPU-minutes.
+runs and the model together take 97 to 126 CPU-seconds, against the 2 CPU-minutes planned, and
+the whole-circuit run 10.5 to 14.3 CPU-minutes. Among the block runs the bridges' hold-mode
+sweeps with the feedthrough transient take about 32 s, the hold-timing transient 23 s, the ota
+benches 20 s, the comparator sweep 9 s and the sampler's track runs 7 s. The trim on the model
+takes about 12 s of the model's time.
 
 Known limits
 ------------
@@ -154,5 +164,9 @@ further from zero at the two small levels, at tt. The capacitor ratio (``Cs`` of
 against 596.34 fF of set A), the ota's DC transfer and the residue in the hold timing are in
 the model, and the difference is not explained yet. It gives the 2 LSB of ``code_error_lsb``
 at tt, against the 1 LSB of the specification's row.
+
+The bench feeds the eight levels as the pins saw them at the sampling instants. At DC the pins
+sit 0.05 % below the driver's voltage, because the bulk resistors load it, and the model's track
+gain from ``sampler_ac.sp`` carries the same 0.05 %, so the model holds these levels 0.05 % low.
 
 The model has no slewing, no kick-back of the comparators and no mismatch.
