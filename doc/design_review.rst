@@ -218,3 +218,38 @@ Findings
        difference left by the s-plate release'); the sequencer's eq pulse shorts them in the first
        half of the release period.
      - signoff sim dc_levels at tt (schematic): largest miss 0.55 mV (7.2 mV before) and endpoint error 0.52 LSB (2.44 before). The .ci/run of commit 313edad gave 0.52, 0.99, 2.07 and 1.50 LSB at the four corners, and dc_mismatch 3.48 LSB in sample 4 from the sampler's transfer error under mismatch (design failure 'Sampler transfer error under mismatch'), which failed CI. The reset trim code now sits at the typical null (r's fixed part 2.1 um long), and the .ci/run of commit 2f147bd gives function 1.00, 0.99, 1.48 and 1.50 LSB and dc_mismatch 1.26 to 1.74 LSB.
+   * - R22
+     - In the routed sequencer the comparators' decision entered the 12-bit redundancy sum in the
+       comparators' own period, and its carry took 3.36 ns at the slow corner, where that period
+       leaves 1.9 ns after the comparators' 4 ns.
+     - major
+     - The decision register takes only the decode of dhi and dlo, and the sum adds the registered
+       decision a period later. The last decision joins the sum where the code is formed, so
+       code and valid keep their periods (design failure 'Decision path through the redundancy
+       sum').
+     - make flow-report (routed layout, flow parasitics): setup slack -1.295 ns before, 0.751 ns at ss_100C_1v60 and hold slack 0.232 ns at ff_n40C_1v95 with the 5 % derate, no routing violation. make logic: 218,111 checks passed with the new sum.
+   * - R23
+     - The drawn sampler in the converter: the sampling edge arrived 5.9 ns after bs, because the
+       bs level shifter drove about 45 fF of long gate wiring, so sfdr at tt fell to 52.6 dB.
+     - major
+     - The bs and bt level shifters and drivers sit in a row under the bottom-plate switches,
+       and their gate nets run on short local columns (doc/layout.rst). The converter still
+       simulates the schematic sampler, because HD3 of the drawn sampler at ss_cold misses the
+       row (signoff/pending).
+     - signoff sim sampling_edge (extracted): 1.30, 1.46, 1.66 and 1.16 ns at tt, ss_hot, ss_cold and ff_cold (0.62 to 0.83 ns on the schematic). sfdr with the extracted sampler in a copy of the converter configuration: 54.08, 54.24, 49.12 and 52.39 dB. signoff run signoff/sampler.toml: SIGNOFF PASS.
+   * - R24
+     - The real-number model's codes differ from the transistors' by 2 LSB at tt (971 against 969
+       at +0.4995 V), against the 1 LSB of model_match, because its hold transfer is 0.19 to
+       0.24 % above the transistors' at full scale.
+     - major
+     - Not fixed. The capacitor ratio, the ota's DC transfer and the residue in hold timing are
+       in the model, and a boost in the hold-timing transient or the real summing-node common
+       mode changed nothing (doc/model.rst, signoff/pending).
+     - signoff sim model (model against schematic, commit d5d1346): code_error_lsb 2, 1, 1 and 1 at tt, ss_hot, ss_cold and ff_cold.
+   * - R25
+     - The boost at the crossed corner ff_hot (ff, 1.62 V, 125 C) settles at the lower edge of its
+       ±3 % band with 12 mV of ripple.
+     - minor
+     - Not fixed. vgh needs less than at ss_hot there, so no row depends on the last 50 mV
+       (doc/corners.rst, signoff/pending).
+     - make crossed (schematic, commit aedece3): vboost 1.796 V, ripple 12.0 mV, largest device stress 1.890 V at ff_hot and 1.966 V over the seven crossed corners.
