@@ -16,6 +16,7 @@ import sys
 
 import numpy
 
+import model_measure
 import waveform
 
 TONE_HZ = 200e6
@@ -98,8 +99,10 @@ def fit(rows, tone=TONE_HZ, amplitude=INPUT_AMPLITUDE):
 
 
 def phasor(time, values, start, periods, tone=TONE_HZ):
-    grid = start + numpy.arange(periods * POINTS_PER_PERIOD) / (POINTS_PER_PERIOD * tone)
-    return 2 * numpy.mean(numpy.interp(grid, time, values) * numpy.exp(-2j * math.pi * tone * grid))
+    try:
+        return model_measure.phasor(time, values, tone, start, periods, POINTS_PER_PERIOD)
+    except model_measure.MeasureError as error:
+        raise waveform.WaveformError(str(error)) from None
 
 
 def static(columns, periods=STATIC_PERIODS, tone=TONE_HZ):
