@@ -29,16 +29,19 @@ decisions at ±Vref/4 follow, and the sequencer adds the redundant decisions int
 
 ## Results
 
-All figures come from the schematic (transistors with junction areas, and the sequencer's RTL
-through d_cosim). The sampler is drawn in Magic and passes its own sign-off on the extracted
-layout (`signoff/sampler.toml`, figures in `doc/layout.rst`), but the converter configuration
-still simulates its schematic, because in the converter the extracted sampler gives 49.1 dB of
-sfdr at ss_cold, under the 50 dB row, and 54.1 dB at tt against 65.9 dB on the schematic
-(`signoff/pending`). The schematic sampler has lost
-its wire estimates to the layout's LVS.
+The datasheet (`doc/datasheet.rst`) gives every row of the specification at every corner, with
+its limit and source, the timing and the ports. The table below repeats the main rows. Every
+figure in it comes from the `.ci/run` of 2026-12-21 on commit 3f39d3a in a fresh clone with an
+empty HOME, which ended SIGNOFF OPEN for signoff/azurite.toml, open only on model_match, and
+SIGNOFF PASS for signoff/sampler.toml.
 
-Every figure below comes from the `.ci/run` of 2026-12-21 on commit 2f147bd in a fresh clone
-with an empty HOME, which ended SIGNOFF OPEN for signoff/azurite.toml, open only on the rows of `signoff/pending`, and SIGNOFF PASS for signoff/sampler.toml.
+The transistor figures come from the schematic (transistors with junction areas, and the
+sequencer's RTL through d_cosim). The sampler is drawn in Magic and passes its own sign-off on
+the extracted layout (`signoff/sampler.toml`, figures in `doc/layout.rst`), but the converter
+configuration still simulates its schematic, because in the converter the extracted sampler
+gives 49.1 dB of sfdr at ss_cold, under the 50 dB row (`signoff/pending`). The model rows
+compare the real-number model (`doc/model.rst`) with the transistors, and the flow rows come from
+the routed sequencer (`doc/flow.rst`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -53,17 +56,24 @@ with an empty HOME, which ended SIGNOFF OPEN for signoff/azurite.toml, open only
 | bridge_bias_phase_margin | 60 deg | 82.3 | 83.9 | 78.3 | 82.0 |
 | startup: rails, bias, CMFB and vgh settled 6.2 us after the ramp starts | 1 | 1 | 1 | 1 | 1 |
 | noise: input-referred, estimate from .noise plus kT/C | 400 uV | 331.1 | 388.8 | 292.5 | 291.6 |
-| power: frame average, each process at 1.8 V and 27 C | 2 mW | 0.73 | 0.73 | 0.73 | 0.85 |
-| logic_reset: unknown sequencer outputs after reset (Icarus) | 0 | 0 | | | |
-| model_match, sndr, ft_untrimmed, ft_trimmed (model) | | | | | model not built |
-| logic_bench, flow_violations, setup_slack, hold_slack | | | | | not built |
+| power: frame average of the analog part, each process at 1.8 V and 27 C | 2 mW | 0.73 | 0.73 | 0.73 | 0.85 |
+| model_match: model codes against transistor codes, eight levels | 1 LSB | 2 (missed) | 1 | 1 | 1 |
+| sndr (stretch): model, 246.948 MHz | 48 dB | 53.9 | 51.7 | 53.3 | 55.2 |
+| logic_bench, logic_reset: failures around the model, unknown outputs after reset | 0 | 0, 0 | | | |
+| flow_violations, setup_slack, hold_slack: routed sequencer, 5 % derate | 0, 0 ns, 0 ns | 0, 0.751, 0.232 | | | |
+
+The routed sequencer draws an estimated 0.82 mW at the typical corner and 125 MHz (`make
+flow-report`), which brings the converter to about 1.55 mW at tt. The three planted faults of
+`signoff/azurite.toml` (the ota's cascode bias, the bridge_bias loop sign and a make before
+release in the sequencer) and the layout fault of `signoff/sampler.toml` were all caught in
+that run.
 
 Crossed corners and mismatch runs outside CI are in `doc/corners.rst`.
 
 The startup bench ramps vdd, ibias and clk from zero in 1 µs and releases reset 100 ns later.
 Its start-up time runs from the start of the ramp until vboost is within 3 % of 1.85 V and vgh
 within 10 mV of its final level, and by the end of the run the output common mode is within
-50 mV of 0.9 V as well. The datasheet will quote 4.3 µs, which covers the slowest case.
+50 mV of 0.9 V as well. The datasheet quotes 4.3 µs, which covers the slowest case.
 
 | Corner | inputs at zero | inputs, vcm and references up before the ramp |
 |---|---|---|
@@ -71,11 +81,6 @@ within 10 mV of its final level, and by the end of the run the output common mod
 | ss_hot | 4.18 µs | 3.48 µs |
 | ss_cold | 3.73 µs | 3.29 µs |
 | ff_cold | 4.18 µs | 3.67 µs |
-
-The whole-circuit runs exclude the sequencer's own power, which the flow will estimate. The
-datasheet and the model rows are not written yet, and `signoff/pending` lists them with every
-open figure.
-
 
 ## Ports
 
@@ -121,13 +126,21 @@ commit their results: `make crossed` runs each block's shortest bench at the cro
 into `doc/crossed/`, and `make mismatch` runs feedthrough, each sample after its own trim
 search, and the comparator bench for five mismatch samples at tt into `doc/mismatch/`.
 `make layout` draws and extracts the sampler, and `make picture` renders `doc/sampler_layout.png`.
+`make model` compiles the real-number model (`model/`, Icarus), whose parameters the bench
+`model` measures at each corner in the same run (`doc/model.rst`). `make flow` takes the
+sequencer through the stock OpenROAD flow on sky130_fd_sc_hd and `make flow-report` prints its
+violations, slacks and power (`doc/flow.rst`). `make logic` runs the sequencer's reset test in
+Icarus; the bench `logic` runs it and then the sequencer's self-checking bench around the model.
+`python3 doc/plots.py RUN_FOLDER "run"` draws the datasheet's model plots from the parameters of a
+model bench run.
 
 `make convert` took 14.5 minutes at tt beside other runs (commit bdd5121). The `.ci/run` of
-2026-12-21 on commit 2f147bd took 49 minutes on 8 cores while seven low-priority crossed-corner
-runs shared the machine, and its run folders add up to about 345 minutes (dc_levels 137 over
-nine runs, sfdr 109 over four, startup 35, ota_settle 21, feedthrough 20, power 16, the rest
-under 10), so a 2-core machine would need nearly three hours against CI's two. The budget of
-180 CPU-minutes is out of reach with this simulator and stands in `signoff/pending`.
+2026-12-21 on commit 3f39d3a took 56.6 minutes on 8 cores, with both configurations signed off
+side by side. Its run folders add up to about 395 minutes: dc_levels 128 over nine runs, sfdr
+103 over four, model 49 over four, startup 32, feedthrough 30, ota_settle 21, power 14, the
+sampler's own configuration 9, the flow 4 and the rest under 5. A 2-core machine would need
+more than three hours against CI's two. The budget of 180 CPU-minutes is out of reach with this
+simulator and stands in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -137,7 +150,9 @@ under 10), so a 2-core machine would need nearly three hours against CI's two. T
 | spice/ | top level and the sequencer's d_cosim wrapper |
 | rtl/ | sequencer (SystemVerilog) and its Verilator wrapper |
 | layout/ | the sampler layout script (Magic) and its picture |
+| model/ | real-number SystemVerilog model, one module a block, around the sequencer's RTL |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and report reader |
 | benches/ | ngspice benches and the measurements that read their waveforms |
 | signoff/ | configuration, locked limits and the list of open items |
 | tests/ | tests of the measurements, sequencer testbench, test inputs in tests/cases/ |
-| doc/ | design review, design failures, sampler layout, review runs |
+| doc/ | datasheet, design review, design failures, model, flow, sampler layout, review runs |
