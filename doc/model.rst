@@ -143,7 +143,9 @@ at a hot or cold corner is the feedthrough there of the code kept at 27 C.
 
 The CPU time is that of the run's own processes, on a machine shared with other runs. The block
 runs and the model together take 97 to 126 CPU-seconds, against the 2 CPU-minutes planned, and
-the whole-circuit run 10.5 to 14.3 CPU-minutes. Among the block runs the bridges' hold-mode
+the whole-circuit run 10.5 to 14.3 CPU-minutes. In the clean-clone ``.ci/run`` of commit
+3f39d3a they took 84 to 110 CPU-seconds (blocks 69 to 94, model 14 to 16) and the whole-circuit
+run 10.0 to 11.9 CPU-minutes, so the bench keeps to its 2 minutes there. Among the block runs the bridges' hold-mode
 sweeps with the feedthrough transient take about 32 s, the hold-timing transient 23 s, the ota
 benches 20 s, the comparator sweep 9 s and the sampler's track runs 7 s. The trim on the model
 takes about 12 s of the model's time.
