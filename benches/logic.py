@@ -59,9 +59,7 @@ def bench(parameters_path):
 
 
 def main():
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        if not os.environ.get(key):
-            raise model.BenchError("%s is not set" % key)
+    model.require_environment()
     unknown, sequencer_failures = reset_test()
     parameters_path = os.path.join(model.folder(), "logic.parameters")
     model.write_parameters(model.block_parameters(), parameters_path)

@@ -1,9 +1,9 @@
 `timescale 1ps / 1fs
 
-// The sequencer driving the model's blocks at their design values. Conversions of random levels
-// are held to the ideal code of the level sampled, test_hold frames to their decision weights
-// with the comparators forced high through the forced decisions, and a reset in mid-frame must
-// give the same phase order afterwards.
+// The sequencer driving the model's blocks with the block parameters of the corner that the bench
+// runs at. Conversions of random levels are held to the ideal code of the level sampled, test_hold
+// frames to their decision weights with the comparators forced high through the forced decisions,
+// and a reset in mid-frame must give the same phase order afterwards.
 module logic_tb;
 
   localparam real PERIOD = 8000.0;
@@ -32,7 +32,7 @@ module logic_tb;
   azurite_model dut (.*);
 
   phase_checks checks (
-      .clk, .rst_n, .test_hold, .bs(dut.bs), .bt(dut.bt), .br(dut.br), .set_a(dut.set_a),
+      .clk, .rst_n, .test_hold, .bs(dut.bs), .bt(dut.bt), .set_a(dut.set_a),
       .set_b(dut.set_b), .ck(dut.ck), .eq(dut.eq), .dhi(dut.dhi), .dlo(dut.dlo), .code, .valid
   );
 
@@ -66,7 +66,7 @@ module logic_tb;
       if (code > ideal + budget || code < ideal - budget)
         checks.fail("code", $sformatf("%.4f V gave %0d, ideal %0d", sampled[0], code, ideal));
       conversions++;
-    end else if (sampled.size() > 0) holds++;
+    end else holds++;
     if (sampled.size() > 0) begin
       void'(sampled.pop_front());
       void'(held.pop_front());

@@ -569,10 +569,14 @@ def write_parameters(parameters, path):
         handle.write("".join("%s = %.10g\n" % item for item in parameters.items()))
 
 
-def main():
+def require_environment():
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(key):
             raise BenchError("%s is not set" % key)
+
+
+def main():
+    require_environment()
 
     # block parameters
     begin = cpu_seconds()

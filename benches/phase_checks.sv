@@ -8,7 +8,6 @@ module phase_checks (
     input logic       test_hold,
     input logic       bs,
     input logic       bt,
-    input logic       br,
     input logic [7:0] set_a,
     input logic [7:0] set_b,
     input logic       ck,
@@ -31,16 +30,14 @@ module phase_checks (
   endfunction
 
   // switches that share a node, so at most one of each group may be on
-  function automatic logic [7:0] groups(input logic [7:0] set);
-    return {set[SV] & set[SA], 1'b0,
-            set[FO] & set[FZ], 1'b0,
-            (set[CO] + set[RP] + set[RN] + set[RZ]) > 1, 3'b0};
+  function automatic logic shorted(input logic [7:0] set);
+    return (set[SV] && set[SA]) || (set[FO] && set[FZ]) || (set[CO] + set[RP] + set[RN] + set[RZ] > 1);
   endfunction
 
   // one node at a time, read every 500 ps so that eq's half-period pulse is seen
   always #500 if (rst_n) begin
-    if (groups(set_a) != 0) fail("shared_node", $sformatf("set A %b", set_a));
-    if (groups(set_b) != 0) fail("shared_node", $sformatf("set B %b", set_b));
+    if (shorted(set_a)) fail("shared_node", $sformatf("set A %b", set_a));
+    if (shorted(set_b)) fail("shared_node", $sformatf("set B %b", set_b));
     if (bs && bt) fail("shared_node", "bs and bt both closed on the bottom plates");
     if (set_a[SA] && set_b[SA]) fail("shared_node", "both sets on the summing nodes");
     if (eq && (set_a[SA] || set_b[SA] || bt)) fail("shared_node", "eq shorts summing nodes that a set or the sampler holds");
@@ -85,7 +82,7 @@ module phase_checks (
   int sum;
 
   always @(negedge bs) if (rst_n) begin
-    if (frames > 0 && valids != 1) fail("valid", $sformatf("%0d valid pulses in the frame previous", valids));
+    if (frames > 0 && valids != 1) fail("valid", $sformatf("%0d valid pulses in the frame before", valids));
     frames++;
     valids = 0;
     decisions = {};
