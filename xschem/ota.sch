@@ -135,17 +135,17 @@ C {lab_pin.sym} 1320 630 0 0 {name=l181 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1280 660 0 0 {name=l182 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1320 690 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 660 0 0 {name=l184 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1560 660 0 0 {name=R1 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1560 660 0 0 {name=R1 W=0.69 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 630 0 0 {name=l185 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1560 690 0 0 {name=l186 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1540 660 0 0 {name=l187 sig_type=std_logic lab=vss}
-T {about 0.27 V across M4} 1600 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 660 0 0 {name=M18 W=31 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {fixed 0.14 V of the gap above M4} 1600 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 660 0 0 {name=M18 W=5 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 690 0 0 {name=l188 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1800 660 0 0 {name=l189 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1840 630 0 0 {name=l190 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1840 660 0 0 {name=l191 sig_type=std_logic lab=vdd}
-T {density of M6} 1860 705 0 0 0.2 0.2 {}
+T {6x density of M6, gap tracks vdsat} 1860 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=M19 W=50.0 L=3 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 910 0 0 {name=l192 sig_type=std_logic lab=vbc}
 C {lab_pin.sym} -20 880 0 0 {name=l193 sig_type=std_logic lab=ib}
@@ -295,3 +295,8 @@ C {capa.sym} 780 1760 0 0 {name=C13 value=20f m=1}
 C {lab_pin.sym} 780 1730 0 0 {name=l298 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 780 1790 0 0 {name=l299 sig_type=std_logic lab=vss}
 T {wire estimate} 820 1805 0 0 0.2 0.2 {}
+T {output load} 1000 1665 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=C5 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1730 0 0 {name=l300 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1040 1790 0 0 {name=l301 sig_type=std_logic lab=outn}
+T {100 fF across the outputs sets the noise bandwidth} 1080 1805 0 0 0.2 0.2 {}
