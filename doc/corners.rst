@@ -2,7 +2,9 @@ Corners and mismatch
 ====================
 
 The locked corners (tt, ss_hot, ss_cold and ff_cold) are judged in every CI run, and their
-figures are in the README. This page records the runs made once outside CI: each block's
+figures are in the README. ``signoff/low_passives.toml`` adds ota_loop and noise at ss, tt and
+ff with 1.62 V, 125 C and the resistors and capacitors low, where the ota has the least headroom
+under its p-side cascodes and the least load capacitance, and is judged in every CI run too. This page records the runs made once outside CI: each block's
 shortest bench at crossed corners (``make crossed``, files in ``doc/crossed/``) and five
 fixed-seed mismatch samples at tt (``make mismatch``, files in ``doc/mismatch/``). Every figure
 comes from the schematic.
@@ -55,8 +57,8 @@ Crossed corners
      - Where
    * - ota_loop
      - DC gain, phase margin, CM phase margin
-     - 70.15 dB, 64.0 deg, 81.9 deg
-     - ff_hot, fs, ss_cold_passives_low
+     - 71.48 dB, 66.3 deg, 81.7 deg
+     - ff_hot, ff_hot, ss_cold_passives_low
    * - bridge_bias_loop
      - phase margin
      - 80.1 deg
@@ -67,8 +69,8 @@ Crossed corners
      - ff_cold_passives_high
    * - comparator
      - wrong decisions, worst resolve time, trip point
-     - none, 1.37 ns, -1.4 to +2.1 mV
-     - ss_cold_passives_low, ff_cold_passives_high
+     - none, 1.37 ns, -2.1 to +2.1 mV
+     - ss_cold_passives_low, ff_hot and ff_cold_passives_high
    * - feedthrough
      - feedthrough_27c, feedthrough (after each corner's own trim)
      - -57.58 dB, -53.46 dB (both missed)
@@ -79,24 +81,27 @@ Crossed corners
      - ss_cold_passives_low
    * - boost
      - largest device stress, vboost, ripple
-     - 1.966 V, 1.796 V (missed), 12.0 mV (missed)
+     - 1.966 V, 1.788 V (missed), 14.2 mV (missed)
      - ff_cold_passives_high, ff_hot
 
 feedthrough misses both of its rows at ff_cold_passives_high, where the trim search ends at the
-lowest conductance code, and three other crossed corners end at the highest one (codes 11 and 7
-elsewhere). The replica of bridge_bias does not follow the bridge across the n and p skews and
+lowest conductance code, and three other crossed corners end at the highest one (codes 11, 14
+and 7 elsewhere). The replica of bridge_bias does not follow the bridge across the n and p skews and
 the passives, so the 16 trim steps do not span the spread. The miss stands in
-``signoff/pending``. Nothing failed in the other benches. The ota's DC gain at ff_hot (70.15 dB) and with the
-passives low at ss_cold (70.23 dB) keeps almost no margin to the 70 dB limit, as ss_hot does
-among the locked corners. ota_loop and switches ran on commit bdd5121, after the ota's input pair became 64/0.25 um, and
-bridge_bias_loop and sampler_ac on commit 2512f88, after the bridge_bias slew assist and the
-drawn sampler's schematic changes were merged. sampler_ac and feedthrough ran again on commit
-914ea7f, after the trim centring, and the comparator on commit edaf772. The boost ran on commit aedece3.
-It keeps every device under 1.98 V at every crossed corner (1.966 V at ff_cold_passives_high,
-the pump pin). At ff_hot, with fast transistors at 1.62 V and 125 C, vboost settles at 1.796 V
-with 12.0 mV of ripple, so it sits on the lower edge of its ±3 % band and misses the 10 mV
-ripple of the plan. The bridge gate level vgh needs less there than at ss_hot, so no locked row
-depends on the last 50 mV. The miss stands in ``signoff/pending``.
+``signoff/pending``. Nothing failed in the other benches. The ota's DC gain is 71.48 dB at
+ff_hot and at least 73.3 dB at the other crossed corners, after its p-side cascode bias was made
+to track the current sources' saturation voltage. ota_loop ran at every crossed corner on
+commit b21223f, and every bench ran at ff_hot on that commit, with the passives low. The others
+ran before: switches on commit bdd5121, bridge_bias_loop and sampler_ac on commit 2512f88,
+after the bridge_bias slew assist and the drawn sampler's schematic changes were merged,
+sampler_ac and feedthrough again on commit 914ea7f, after the trim centring, the comparator on
+commit edaf772 and the boost on commit aedece3. None of these benches contains the ota.
+The boost keeps every device under 1.98 V at every crossed corner (1.966 V at
+ff_cold_passives_high, the pump pin). At ff_hot, with fast transistors at 1.62 V, 125 C and the
+passives low, vboost settles at 1.788 V with 14.2 mV of ripple, so it sits 3.4 % under 1.85 V,
+outside its ±3 % band, and misses the 10 mV ripple of the plan. The bridge gate level vgh settles at 1.447 V there, against 1.546 V at ss_hot with vboost
+at 1.85 V (bridge_bias_loop, schematic, commit b21223f), so the regulator keeps more headroom
+at ff_hot than at ss_hot. The miss stands in ``signoff/pending``.
 
 Mismatch
 --------

@@ -295,6 +295,27 @@ Noise over 400 uV at ss_hot
    to 65.9 at ff_cold (ota_loop, schematic). The eight DC levels then gave an endpoint error
    of 1.67 LSB at tt and 2.40 LSB at ss_hot (dc_levels, schematic).
 
+Cascode bias from a fixed drop
+   The p-side cascode gate sat a fixed IR drop (0.27 V across R1) below a diode of M6's density.
+   With the passives low at 1.62 V and 125 C the drop fell to 0.24 to 0.27 V, where M4 and M5
+   need about 0.2 V, so their output conductance rose to about 50 uS and the DC gain fell to
+   66.5, 67.1 and 67.3 dB at ss, tt and ff (signoff run signoff/low_passives.toml, commit
+   8239fae). No locked corner pairs the hot end with low passives, and the crossed ff_hot had run
+   with typical passives (70.15 dB). M18 is now 5 um wide, six times M6's density, so that vbpc
+   carries an overdrive step that grows with the current sources' saturation voltage, and R1 is
+   halved for a fixed 0.14 V. M4 keeps 0.12 to 0.17 V above its saturation voltage at every
+   corner run, and the gain is 71.5 to 71.9 dB at those crossings (commit b21223f).
+
+Noise over 400 uV with the capacitors low
+   The same crossings gave 400.8 to 405.1 uV. The low capacitors widen the noise bandwidth: ff
+   at 1.62 V and 125 C gives 392.1 uV with typical passives. More headroom under the cascodes
+   raised the noise to 406.2 uV at ff, because M4 and M5 then divert less of the input pair's
+   signal current and the loop bandwidth rises. Wider n-side sinks at a higher cascode level
+   bought 10 uV but left the n-side in triode at the low end of the swing at ss_hot. A 100 fF
+   MIM across the outputs narrows the noise bandwidth instead: 388.0 to 392.3 uV at the
+   crossings and 369.6 uV at ss_hot, with settling of 31.7 against 27.5 ns at ss_hot (noise and
+   ota_settle, schematic, commit b21223f).
+
 Comparator and ladder
 ---------------------
 

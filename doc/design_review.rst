@@ -247,9 +247,15 @@ Findings
        mode changed nothing (doc/model.rst, signoff/pending).
      - signoff sim model (model against schematic, commit d5d1346): code_error_lsb 2, 1, 1 and 1 at tt, ss_hot, ss_cold and ff_cold.
    * - R25
-     - The boost at the crossed corner ff_hot (ff, 1.62 V, 125 C) settles at the lower edge of its
-       ±3 % band with 12 mV of ripple.
+     - The boost at the crossed corner ff_hot (ff, 1.62 V, 125 C, passives low) settles 3.4 %
+       under 1.85 V, outside its ±3 % band, with 14 mV of ripple.
      - minor
-     - Not fixed. vgh needs less than at ss_hot there, so no row depends on the last 50 mV
-       (doc/corners.rst, signoff/pending).
-     - make crossed (schematic, commit aedece3): vboost 1.796 V, ripple 12.0 mV, largest device stress 1.890 V at ff_hot and 1.966 V over the seven crossed corners.
+     - Not fixed. vgh needs 1.447 V there against 1.546 V at ss_hot, so no row depends on the
+       missing 62 mV (doc/corners.rst, signoff/pending).
+     - make crossed (schematic, commit b21223f): vboost 1.788 V, ripple 14.2 mV, largest device stress 1.885 V at ff_hot and 1.966 V over the seven crossed corners.
+   * - R26
+     - At 1.62 V and 125 C with low passives the fixed-drop cascode bias gave 66.5 dB and the
+       low capacitors 405.1 uV.
+     - major
+     - M18 six times M6's density, R1 halved, 100 fF across the outputs.
+     - signoff/low_passives.toml: 71.5 dB, 392.3 uV.
