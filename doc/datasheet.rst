@@ -9,7 +9,7 @@ the field. The macro runs from one supply of 1.62 to 1.98 V between -40 and 125 
 The input is a Wheatstone sampler. In track, the signal reaches the 600 fF sampling capacitors
 through resistors only. At the sampling instant the bottom plates open, two cascaded bridges of
 res_high_po resistors and cross-coupled transmission gates close, and the top plates are pulled
-to the input common mode, so the input that keeps arriving during the hold is nulled twice. The
+to the input common mode, so a 1 Vppd input that keeps arriving during the hold is nulled twice. The
 gate level of the bridges (vgh) is regulated against a replica, and a four-bit trim of the
 bridge resistor removes what the replica leaves. The sampled charge moves onto capacitor set A
 around a fully differential folded-cascode ota, and nine multiply phases with 1.5-bit decisions
@@ -103,11 +103,20 @@ Production trim
 ---------------
 
 The trim code is chosen at production test with test_hold high, so that the sampler stays in
-hold and the residue of the bridges reaches the code amplified 16 times. A 200 MHz tone is
-driven, trim[3:0] is stepped, and the code whose captured residue is smallest at 27 C is kept.
-In the sign-off runs the feedthrough bench makes the same search on the sampler's transistors at
-1.8 V and 27 C for each process corner. The search on the model (a make target) is not provided,
-because the model's feedthrough does not follow the transistors' across the trim codes
+hold and the residue of the bridges reaches the code amplified 16 times. A 200 MHz tone of
+1 Vppd is driven from 50 Ω a side, the amplitude and source that the macro sees in use and that
+the sign-off runs apply. trim[3:0] is stepped at 27 C, and the code kept is the one whose
+captured 200 MHz residue has the least amplitude. The amplitude is read from captures at two
+tone phases a quarter period apart, or from a tone slightly off 200 MHz, so that the
+converter's offset drops out too. A frame is exactly 400 periods of a 200 MHz tone, so every
+conversion captures the same tone phase. A capture at one phase alone can keep a code that
+misses feedthrough_27c, as was seen on the drawn sampler at tt, 27 C and 1.8 V.
+
+The null and the best code move with the input amplitude and source, so the trim holds for the
+1 Vppd input it was made with, and a smaller input sees much more feedthrough. In the sign-off
+runs the feedthrough bench searches the codes on the sampler's transistors at 1.8 V and 27 C
+for each process corner, with the same input. The search on the model (a make target) is not
+provided, because the model's feedthrough does not follow the transistors' across the trim codes
 (``signoff/pending``).
 
 Specifications

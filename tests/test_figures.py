@@ -63,3 +63,34 @@ def test_wrong_columns_fail(tmp_path):
     path.write_text("name,value\nsfdr,60\n")
     with pytest.raises(figures.FigureError, match="lacks the columns"):
         figures.values(path)
+
+
+@pytest.mark.parametrize("value, text", [("49.5", "     - 49.5, missed\n"), ("50.5", "     - 50.5\n")])
+def test_a_figure_past_its_limit_is_marked_missed(tmp_path, value, text):
+    found = figures.values(write(tmp_path / "values.csv", [f"sfdr,ss_cold,{value},dB,schematic"]))
+    assert text in figures.table(SPECS[1:2], found, "a test run")
+
+
+def test_drawn_figures_stand_first_with_the_run_beside_them(tmp_path):
+    found = figures.values(write(tmp_path / "values.csv", ["sfdr,tt,68.13,dB,schematic",
+                                                           "sfdr,ss_cold,64.34,dB,schematic"]))
+    drawn = ("sfdr", figures.drawn_figures("tt=54.08 ss_cold=49.12"), "a copy with the layout")
+    lines = figures.table(SPECS[1:2], found, "a test run", drawn).splitlines()
+    row = lines.index("   * - sfdr")
+    assert lines[row + 2] == "     - 54.08 (68.13 schematic)"
+    assert lines[row + 4] == "     - 49.12, missed (64.34 schematic)"
+    assert lines[row + 6] == "     - extracted, schematic in parentheses"
+    assert "sfdr on the drawn layout from a copy with the layout" in lines[0]
+
+
+@pytest.mark.parametrize("text, message", [("tt=fast", "not a number"), ("fast_hot=54.1", "names no corner"),
+                                           ("", "no drawn figure")])
+def test_garbled_drawn_figures_fail(text, message):
+    with pytest.raises(figures.FigureError, match=message):
+        figures.drawn_figures(text)
+
+
+def test_drawn_figures_of_an_unknown_row_fail(tmp_path):
+    found = figures.values(write(tmp_path / "values.csv", ["sfdr,tt,68.13,dB,schematic"]))
+    with pytest.raises(figures.FigureError, match="no row"):
+        figures.table(SPECS[1:2], found, "a test run", ("sfdr_drawn", {"tt": 54.0}, "a run"))

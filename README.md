@@ -4,8 +4,9 @@ Azurite is a 10-bit, 500 kS/s cyclic ADC hard macro in SKY130. It sub-samples th
 differential output of an optical modulator driver, centred near 0.9 V, at tones up to 247 MHz,
 so that the driver's nonlinearity can be measured and predistorted in the field. Its input is a
 Wheatstone sampler: two cascaded bridges of res_high_po resistors and cross-coupled transmission
-gates, whose gate level is regulated against a replica so that hold-mode feedthrough is nulled at
-every corner, with a four-bit trim of the bridge resistor for what remains. The macro runs from
+gates, whose gate level is regulated against a replica so that the hold-mode feedthrough of a
+1 Vppd input is nulled at every corner, with a four-bit trim of the bridge resistor for what
+remains. The macro runs from
 one supply of 1.62 to 1.98 V between -40 and 125 C.
 
 ```
