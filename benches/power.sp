@@ -43,6 +43,10 @@ ccode8 code8 0 5f
 ccode9 code9 0 5f
 cvalid valid 0 5f
 
+* start from the regulated rail with the start-up gear off, the boost's steady state, so that
+* the frame measured holds no pumping of start-up; start-up from zero is the startup bench's
+.ic v(xdut.vboost)=1.85 v(xdut.xboost.start)=0
+
 .tran 10n {tsettle+tframe} 0 3n
 .save i(vsupply)
 

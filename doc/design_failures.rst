@@ -140,6 +140,15 @@ Ready signal of the precharge
    the pump input is low. An lvt precharge switch leaked enough at ss_hot to sag vboost to
    1.784 V, so the switch is standard threshold.
 
+Power frame during the boost's start-up
+   The power deck started from the operating point alone, where the boost's start latch may
+   come up either way. After the ota change of commit b21223f it came up cleared at ss, so
+   vboost rose from 1.68 V on the run capacitor alone and was still 3 % low at the start of the
+   measured frame. The boost then drew 90 uA against 44 uA, and power read 0.817 mW at ss
+   against 0.734 mW before; at ff_cold the latch had come up cleared before too (0.851 mW).
+   The deck now starts, as the other whole-circuit decks do, from vboost = 1.85 V with the
+   start latch cleared, and gives 0.734, 0.725 and 0.746 mW at tt, ss and ff_cold.
+
 NaN operating point at long L
    nfet_01v8 with W = 0.42 um and L = 19.5 or 20 um gives a NaN operating point at ss_cold,
    which voids the whole run, so no device of that size is used.
