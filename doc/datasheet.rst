@@ -90,7 +90,7 @@ is valid in period 84 after its sampling instant (period 116 in test_hold), so t
 
 The macro is started when vboost is within 3 % of 1.85 V and vgh within 10 mV of its final
 level. From a supply, bias and clock ramp of 1 µs from zero, that takes at most 4.24 µs over the
-four corners (startup bench, schematic, the clean-clone .ci/run of commit 3f39d3a),
+four corners (startup bench, schematic, the clean-clone .ci/run of commit ba0042d),
 so conversions are valid from 4.3 µs after the ramp starts.
 
 The table gives the periods of a frame in which each internal control is high. cm1 and cm2
@@ -124,16 +124,22 @@ Specifications
 
 .. include:: figures.rst
 
-The table's figures come from the clean-clone ``.ci/run`` of commit 3f39d3a. Every transistor
-figure comes from the schematic, with the sampler's schematic in the converter, because the drawn
-sampler misses the sfdr row at ss_cold in the converter (``doc/layout.rst``). model_match,
-sndr, ft_untrimmed and ft_trimmed compare the real-number model with the transistors, and the
-flow rows come from the routed sequencer.
+The table's figures come from the clean-clone ``.ci/run`` of commit ba0042d, which ended
+SIGNOFF PASS for each configuration. Every transistor figure but the sfdr row's first figures
+comes from the schematic, with the sampler's schematic in the converter, so that SIGNOFF PASS
+does not cover the drawn sampler. The sfdr row gives first the drawn sampler in the converter
+(extracted, from a copy of the converter configuration with the sampler's layout, commit
+376025f, before the ota change) and the schematic in parentheses. The drawn sampler misses the
+row at ss_cold, which stays open (``doc/layout.rst``, ``signoff/pending``). The feedthrough
+figures are for a 1 Vppd input from 50 Ω a side at the code trimmed with that input. The null
+and the best code move with the input amplitude and source, so a smaller input sees much more
+feedthrough. model_match, sndr, ft_untrimmed and ft_trimmed compare the real-number model with
+the transistors, and the flow rows come from the routed sequencer.
 
 The noise figure is an estimate from ``.noise`` around the hold-transfer operating point plus
 the kT/C of each sampling capacitor at its weight, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The power row covers the transistors of the
-analog blocks over a frame. The routed sequencer adds an estimated 0.82 mW at the typical corner
+analog blocks over a frame, with the boost in regulation. The routed sequencer adds an estimated 0.82 mW at the typical corner
 and 125 MHz (``doc/flow.rst``), so the converter draws about 1.55 mW at tt.
 
 Curves

@@ -125,7 +125,7 @@ Findings
        (design failure 'Simulation cost of the whole circuit'); the mdac drivers without level
        shifters and the code outputs without kit inverters (86 transistors fewer). Device bypass
        was tried and gives wrong codes.
-     - The .ci/run of 2026-12-21 on commit 313edad (with the summing-node short) took 42.4 minutes on 8 cores and 312 CPU-minutes, against the 180 planned, with the ota_settle and noise benches of R14 and R17 added; the overrun stays open in signoff/pending (budget:ci_cpu, budget:whole_circuit_cpu). Device bypass converted -0.5 and +0.5 V to codes 380 and 770 (2.2 us and 16 us runs at tt). The .ci/run of commit 2f147bd took 49 minutes on 8 cores, and its run folders add up to about 345 minutes: dc_levels 137 over nine runs, sfdr 109 over four, startup 35, ota_settle 21, feedthrough 20, power 16, the rest under 10. A profile of the power deck at tt shows about 3,700 accepted points a frame at 4.8 Newton iterations a point and 3.4 ms a matrix load, 79 % of the time in device evaluation: 6 points in every quiet clk period from the restart after the rising-edge marker, and 20 to 50 after every edge of a sequencer output. A 3.9 ns maximum step gave the same number of points, and sfdr needs its 0.2 ns step (R16), so the two locked whole-circuit rows alone exceed the 180 CPU-minutes. With the model bench, the logic bench, the flow and four planted faults added, the .ci/run of commit 3f39d3a took 56.6 minutes on 8 cores with both configurations signed off side by side, and its run folders add up to about 395 minutes: dc_levels 128, sfdr 103, model 49, startup 32, feedthrough 30, ota_settle 21, power 14, sampler configuration 9, flow 4, the rest under 5.
+     - The .ci/run of 2026-12-21 on commit 313edad (with the summing-node short) took 42.4 minutes on 8 cores and 312 CPU-minutes, against the 180 planned, with the ota_settle and noise benches of R14 and R17 added; the overrun stays open in signoff/pending (budget:ci_cpu, budget:whole_circuit_cpu). Device bypass converted -0.5 and +0.5 V to codes 380 and 770 (2.2 us and 16 us runs at tt). The .ci/run of commit 2f147bd took 49 minutes on 8 cores, and its run folders add up to about 345 minutes: dc_levels 137 over nine runs, sfdr 109 over four, startup 35, ota_settle 21, feedthrough 20, power 16, the rest under 10. A profile of the power deck at tt shows about 3,700 accepted points a frame at 4.8 Newton iterations a point and 3.4 ms a matrix load, 79 % of the time in device evaluation: 6 points in every quiet clk period from the restart after the rising-edge marker, and 20 to 50 after every edge of a sequencer output. A 3.9 ns maximum step gave the same number of points, and sfdr needs its 0.2 ns step (R16), so the two locked whole-circuit rows alone exceed the 180 CPU-minutes. With the model bench, the logic bench, the flow and four planted faults added, the .ci/run of commit 3f39d3a took 56.6 minutes on 8 cores with both configurations signed off side by side, and its run folders add up to about 395 minutes: dc_levels 128, sfdr 103, model 49, startup 32, feedthrough 30, ota_settle 21, power 14, sampler configuration 9, flow 4, the rest under 5. The clean-clone .ci/run of commit ba0042d on an otherwise idle machine took 18.4 minutes and 120 CPU-minutes, with eight conversions at tt in 4.1 minutes, but CI's own run of commit 9be08ad on the same day took 52 minutes, so the budget rows stay open.
    * - R13
      - At reltol = 1e-3 the eight codes at tt moved by up to 1 against 1e-4 and the endpoint
        figure went from 2.03 to 2.93 LSB, inside the 3 LSB limit by 0.07.
@@ -242,10 +242,11 @@ Findings
        at +0.4995 V), against the 1 LSB of model_match, because its hold transfer is 0.19 to
        0.24 % above the transistors' at full scale.
      - major
-     - Not fixed. The capacitor ratio, the ota's DC transfer and the residue in hold timing are
-       in the model, and a boost in the hold-timing transient or the real summing-node common
-       mode changed nothing (doc/model.rst, signoff/pending).
-     - signoff sim model (model against schematic, commit d5d1346): code_error_lsb 2, 1, 1 and 1 at tt, ss_hot, ss_cold and ff_cold.
+     - The cause is not found. The capacitor ratio, the ota's DC transfer and the residue in
+       hold timing are in the model, and a boost in the hold-timing transient or the real
+       summing-node common mode changed nothing (doc/model.rst). The row is met since the ota of
+       commit b21223f moved the transistors' full-scale code at tt by one.
+     - signoff sim model (model against schematic, commit d5d1346): code_error_lsb 2, 1, 1 and 1 at tt, ss_hot, ss_cold and ff_cold. The clean-clone .ci/run of commit ba0042d: code_error_lsb 1 at every corner, with model codes 53 to 971 against 54 to 970 at tt.
    * - R25
      - The boost at the crossed corner ff_hot (ff, 1.62 V, 125 C, passives low) settles 3.4 %
        under 1.85 V, outside its ±3 % band, with 14 mV of ripple.

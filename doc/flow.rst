@@ -177,7 +177,7 @@ Leakage is below 2 nW. Every register is clocked in every period whatever the sc
 clock tree and the registers make up 94 % of the total. The cells are zero-delay in
 the simulation, so glitches are not counted. The figure is above the plan's 0.3 mW share for
 logic. With the 0.73 mW frame average of the analog part at tt (power bench in the .ci/run of
-commit 2f147bd, which excludes the sequencer) the converter stays under its 2 mW limit.
+commit ba0042d, which excludes the sequencer) the converter stays under its 2 mW limit.
 
 Not run
 -------

@@ -96,8 +96,7 @@ sampling instants with the noise off. It prints:
 Runs and figures
 ----------------
 
-Each row is one ``signoff sim signoff/azurite.toml model --corner C --out build/sim_model_C`` of
-the bench at commit d5d1346. The codes, sndr_db and the ft figures are the model's, with the
+Each row is the model bench at one corner in the clean-clone ``.ci/run`` of commit ba0042d. The codes, sndr_db and the ft figures are the model's, with the
 parameters that the same run measured on the schematic netlists. The transistor codes and the
 transient feedthrough in parentheses are the schematic's. The trim runs at 27 C, so ft_trimmed_db
 at a hot or cold corner is the feedthrough there of the code kept at 27 C.
@@ -113,42 +112,42 @@ at a hot or cold corner is the feedthrough there of the code kept at 27 C.
      - trim_code, ft_trimmed_db
      - CPU-seconds: blocks + model + whole circuit
    * - tt
-     - 2
-     - 53/54 971/969 131/132 859/858 291/291 745/745 477/477 554/554
-     - 53.94
+     - 1
+     - 53/54 971/970 131/132 859/859 291/291 745/745 477/477 554/554
+     - 54.67
      - -65.79 (-65.88)
      - 15, -73.28
-     - 96 + 24 + 828
+     - 35 + 9 + 222
    * - ss_hot
      - 1
      - 53/54 970/969 131/132 859/858 291/291 745/745 477/477 554/554
      - 51.68
      - -70.92 (-70.97)
      - 3, -62.01
-     - 81 + 16 + 644
+     - 36 + 9 + 209
    * - ss_cold
      - 1
      - 55/56 968/968 132/133 858/858 291/291 745/745 477/477 554/554
-     - 53.30
+     - 53.78
      - -52.84 (-52.86)
      - 9, -57.04
-     - 88 + 18 + 630
+     - 39 + 9 + 204
    * - ff_cold
      - 1
-     - 53/54 971/970 131/132 859/859 291/292 744/744 477/477 554/553
+     - 53/54 971/970 131/131 859/859 291/292 744/744 477/477 554/553
      - 55.23
      - -58.93 (-59.01)
      - 11, -56.70
-     - 106 + 20 + 855
+     - 45 + 9 + 254
 
-The CPU time is that of the run's own processes, on a machine shared with other runs. The block
-runs and the model together take 97 to 126 CPU-seconds, against the 2 CPU-minutes planned, and
-the whole-circuit run 10.5 to 14.3 CPU-minutes. In the clean-clone ``.ci/run`` of commit
-3f39d3a they took 84 to 110 CPU-seconds (blocks 69 to 94, model 14 to 16) and the whole-circuit
-run 10.0 to 11.9 CPU-minutes, so the bench keeps to its 2 minutes there. Among the block runs the bridges' hold-mode
-sweeps with the feedthrough transient take about 32 s, the hold-timing transient 23 s, the ota
-benches 20 s, the comparator sweep 9 s and the sampler's track runs 7 s. The trim on the model
-takes about 12 s of the model's time.
+The CPU time is that of the run's own processes, with eight runs side by side on an otherwise
+idle machine. The block runs and the model together take 44 to 54 CPU-seconds, against the
+2 CPU-minutes planned, and the whole-circuit run 3.4 to 4.2 CPU-minutes. The same bench took 84
+to 110 CPU-seconds and 10.0 to 11.9 CPU-minutes in the clean-clone ``.ci/run`` of commit
+3f39d3a on a slower machine. There, among the block runs, the bridges' hold-mode
+sweeps with the feedthrough transient took about 32 s, the hold-timing transient 23 s, the ota
+benches 20 s, the comparator sweep 9 s and the sampler's track runs 7 s, and the trim on the model
+took about 12 s of the model's time.
 
 Known limits
 ------------
@@ -161,11 +160,12 @@ at code 8 to +4.7e-4 at code 7 and the in-phase part never changes sign, so the 
 delays at 200 MHz set the code dependence, which DC operating points cannot give. The model's
 figure matches the transient at the reset code, where its extra term is measured.
 
-The model's hold transfer is 0.19 % above the transistors' at the full-scale levels and 0.3 mV
-further from zero at the two small levels, at tt. The capacitor ratio (``Cs`` of 600.25 fF
-against 596.34 fF of set A), the ota's DC transfer and the residue in the hold timing are in
-the model, and the difference is not explained yet. It gives the 2 LSB of ``code_error_lsb``
-at tt, against the 1 LSB of the specification's row.
+The model's hold transfer is about 0.2 % above the transistors' at the full-scale levels at
+tt: from -0.4995 to +0.4995 V its codes run from 53 to 971 against the transistors' 54 to 970
+(the model bench in the clean-clone ``.ci/run`` of commit ba0042d). The capacitor ratio
+(``Cs`` of 600.25 fF against 596.34 fF of set A), the ota's DC transfer and the residue in the
+hold timing are in the model, and the difference is not explained yet. It gives 1 LSB of
+``code_error_lsb`` at every corner, the specification's limit.
 
 The bench feeds the eight levels as the pins saw them at the sampling instants. At DC the pins
 sit 0.05 % below the driver's voltage, because the bulk resistors load it, and the model's track

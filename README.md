@@ -32,34 +32,39 @@ decisions at ±Vref/4 follow, and the sequencer adds the redundant decisions int
 
 The datasheet (`doc/datasheet.rst`) gives every row of the specification at every corner, with
 its limit and source, the timing and the ports. The table below repeats the main rows. Every
-figure in it comes from the `.ci/run` of 2026-12-21 on commit 3f39d3a in a fresh clone with an
-empty HOME, which ended SIGNOFF OPEN for signoff/azurite.toml, open only on model_match, and
-SIGNOFF PASS for signoff/sampler.toml.
+figure in it comes from the `.ci/run` of 2026-12-22 on commit ba0042d in a fresh clone with an
+empty HOME, which ended SIGNOFF PASS for signoff/azurite.toml, signoff/low_passives.toml and
+signoff/sampler.toml, except the sfdr figures of the drawn sampler, which come from a copy of the
+converter configuration with the sampler's layout (commit 376025f, before the ota change).
 
 The transistor figures come from the schematic (transistors with junction areas, and the
 sequencer's RTL through d_cosim). The sampler is drawn in Magic and passes its own sign-off on
 the extracted layout (`signoff/sampler.toml`, figures in `doc/layout.rst`), but the converter
-configuration still simulates its schematic, because in the converter the extracted sampler
-gives 49.1 dB of sfdr at ss_cold, under the 50 dB row (`signoff/pending`). The model rows
+configuration still simulates its schematic, so its SIGNOFF PASS does not cover the drawn
+sampler: in the converter the extracted sampler gives 49.1 dB of sfdr at ss_cold, under the
+50 dB row, which stays open in `signoff/pending`. The feedthrough figures are for a 1 Vppd input
+from 50 Ω a side at the code trimmed with that input. The null and the best code move with the
+input amplitude and source, so a smaller input sees much more feedthrough. The model rows
 compare the real-number model (`doc/model.rst`) with the transistors, and the flow rows come from
-the routed sequencer (`doc/flow.rst`).
+the routed sequencer (`doc/flow.rst`). `signoff/low_passives.toml` runs the ota's loop and the
+noise estimate with the passives low at 1.62 V and 125 C (`doc/corners.rst`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| function_tt, function: endpoint error of eight DC levels | 3 LSB | 1.00 | 0.99 | 1.48 | 1.50 |
-| dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 1.26 to 1.74 | | | |
+| function_tt, function: endpoint error of eight DC levels | 3 LSB | 0.84 | 0.99 | 1.48 | 1.50 |
+| dc_mismatch: the same, five mismatch samples, reset trim | 3 LSB | 0.71 to 1.51 | | | |
 | feedthrough_27c: 200 MHz hold feedthrough at 27 C after trim | -60 dB | -66.3 | -67.2 | -67.2 | -62.8 |
 | feedthrough: the same at 1.62/1.98 V and -40/125 C, worst | -54 dB | -57.7 | -58.9 | -58.9 | -57.4 |
-| sfdr: tracking, 246.948 MHz, through the hold transfer | 50 dB | 68.1 | 72.5 | 64.3 | 67.4 |
-| ota_settling: worst full-scale multiply phase of one conversion | 40 ns | 23.0 | 27.5 | 22.9 | 17.6 |
-| ota_gain: open-loop DC gain | 70 dB | 74.8 | 72.2 | 75.7 | 74.6 |
-| ota_phase_margin, ota_cm_phase_margin | 60 deg | 65.9, 85.6 | 67.5, 84.9 | 70.0, 81.8 | 65.9, 85.8 |
+| sfdr: tracking, 246.948 MHz, through the hold transfer, drawn sampler (schematic) | 50 dB | 54.1 (68.1) | 54.2 (70.3) | 49.1, missed (61.9) | 52.4 (68.5) |
+| ota_settling: worst full-scale multiply phase of one conversion | 40 ns | 23.2 | 31.9 | 23.4 | 20.1 |
+| ota_gain: open-loop DC gain | 70 dB | 76.8 | 73.4 | 75.7 | 76.8 |
+| ota_phase_margin, ota_cm_phase_margin | 60 deg | 68.4, 85.5 | 69.9, 84.9 | 72.2, 81.8 | 68.4, 85.7 |
 | bridge_bias_phase_margin | 60 deg | 82.3 | 83.9 | 78.3 | 82.0 |
 | startup: rails, bias, CMFB and vgh settled 6.2 us after the ramp starts | 1 | 1 | 1 | 1 | 1 |
-| noise: input-referred, estimate from .noise plus kT/C | 400 uV | 331.1 | 388.8 | 292.5 | 291.6 |
-| power: frame average of the analog part, each process at 1.8 V and 27 C | 2 mW | 0.73 | 0.73 | 0.73 | 0.85 |
-| model_match: model codes against transistor codes, eight levels | 1 LSB | 2 (missed) | 1 | 1 | 1 |
-| sndr (stretch): model, 246.948 MHz | 48 dB | 53.9 | 51.7 | 53.3 | 55.2 |
+| noise: input-referred, estimate from .noise plus kT/C | 400 uV | 317.4 | 369.6 | 276.3 | 281.0 |
+| power: frame average of the analog part, each process at 1.8 V and 27 C | 2 mW | 0.73 | 0.72 | 0.72 | 0.75 |
+| model_match: model codes against transistor codes, eight levels | 1 LSB | 1 | 1 | 1 | 1 |
+| sndr (stretch): model, 246.948 MHz | 48 dB | 54.7 | 51.7 | 53.8 | 55.2 |
 | logic_bench, logic_reset: failures around the model, unknown outputs after reset | 0 | 0, 0 | | | |
 | flow_violations, setup_slack, hold_slack: routed sequencer, 5 % derate | 0, 0 ns, 0 ns | 0, 0.751, 0.232 | | | |
 
@@ -135,13 +140,14 @@ Icarus; the bench `logic` runs it and then the sequencer's self-checking bench a
 `python3 doc/plots.py RUN_FOLDER "run"` draws the datasheet's model plots from the parameters of a
 model bench run.
 
-`make convert` took 14.5 minutes at tt beside other runs (commit bdd5121). The `.ci/run` of
-2026-12-21 on commit 3f39d3a took 56.6 minutes on 8 cores, with both configurations signed off
-side by side. Its run folders add up to about 395 minutes: dc_levels 128 over nine runs, sfdr
-103 over four, model 49 over four, startup 32, feedthrough 30, ota_settle 21, power 14, the
-sampler's own configuration 9, the flow 4 and the rest under 5. A 2-core machine would need
-more than three hours against CI's two. The budget of 180 CPU-minutes is out of reach with this
-simulator and stands in `signoff/pending`.
+`make convert` took 3.6 minutes in a fresh clone with an empty HOME on an otherwise idle machine
+(commit ba0042d). The `.ci/run` of 2026-12-22 on the same commit took 18.4 minutes on 8 cores
+there, with the three configurations signed off side by side, and 120 CPU-minutes in all: dc_levels 35 over nine
+runs, sfdr 30 over four, startup 10, ota_settle 5, power 4.5, and the model, feedthrough, flow
+and the sampler's own configuration in the rest. Eight conversions at tt took 4.1 minutes in one
+thread. CI's own run of commit 9be08ad on the same day took 52 minutes, with the converter's
+rows at 2974 s against 1020 s here, so on a 2-core machine of that speed CI would not end within
+its two hours; the CPU budgets stay open in `signoff/pending`.
 
 ## Layout of the repository
 
