@@ -68,8 +68,12 @@ cvalid valid 0 5f
 
 .control
 save vdd inp inn vrefp vrefn valid xdut.bs xdut.ck xdut.outp xdut.outn xdut.dhi xdut.dlo
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 xdut.vboost
 run
+* the rail from the first sampling instant at 1.216 us, which benches/rails.py holds within 3 %
+* of 1.85 V
+meas tran vboost_low min v(xdut.vboost) from=1.216u
+meas tran vboost_high max v(xdut.vboost) from=1.216u
 let bs = v(xdut.bs)
 let ck = v(xdut.ck)
 let outp = v(xdut.outp)

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import endpoint  # noqa: E402
 import feedthrough  # noqa: E402
 import model_measure as measure  # noqa: E402
+import rails  # noqa: E402
 import waveform  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -519,6 +520,10 @@ def transistor_codes():
     text = inlined(os.path.join(BENCHES, "dc_levels.sp"))
     lines = text.splitlines()
     simulate("dc_levels", "\n".join([lines[0]] + includes() + [kit_cells()] + lines[1:]) + "\n")
+    try:
+        rails.check(*rails.read(os.path.join(folder(), "dc_levels.log")))
+    except rails.RailError as error:
+        raise BenchError(str(error))
     names = ["vdd", "bs", "valid", "inp", "inn", "vrefp", "vrefn", *("code%d" % bit for bit in range(10))]
     try:
         columns = waveform.read(os.path.join(folder(), "dc_levels.data"), names)

@@ -51,7 +51,7 @@ cvalid valid 0 5f
 * after multiply phase 1 at 1.360 us. The 0.1 ns step limit lets the settling band be read
 * between solver points.
 .control
-save xdut.outp xdut.outn xdut.sump xdut.sumn xdut.a_sa xdut.b_sa xdut.ck
+save xdut.outp xdut.outn xdut.sump xdut.sumn xdut.a_sa xdut.b_sa xdut.ck xdut.vboost
 tran 0.1n 1.885u 0 0.1n
 
 let vdiff = v(xdut.outp) - v(xdut.outn)
@@ -84,6 +84,10 @@ let frame_output_cm_low_mv = frame_output_cm_low * 1e3
 let frame_output_cm_high_mv = frame_output_cm_high * 1e3
 echo "frame_output_cm_low_mv = $&frame_output_cm_low_mv"
 echo "frame_output_cm_high_mv = $&frame_output_cm_high_mv"
+
+* the rail over the frame, which benches/rails.py holds within 3 % of 1.85 V
+meas tran vboost_low min v(xdut.vboost) from=1.29u to=1.88u
+meas tran vboost_high max v(xdut.vboost) from=1.29u to=1.88u
 .endc
 
 .end

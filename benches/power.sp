@@ -48,10 +48,14 @@ cvalid valid 0 5f
 .ic v(xdut.vboost)=1.85 v(xdut.xboost.start)=0
 
 .tran 10n {tsettle+tframe} 0 3n
-.save i(vsupply)
+.save i(vsupply) v(xdut.vboost)
 
 * the bench's own bias current is drawn from vdd too, so it is counted
 .meas tran supply_current avg i(vsupply) from={tsettle} to={tsettle+tframe}
 .meas tran power_mw param='-supply_current*vdd*1e3'
+
+* the rail over the frame, which benches/rails.py holds within 3 % of 1.85 V
+.meas tran vboost_low min v(xdut.vboost) from={tsettle} to={tsettle+tframe}
+.meas tran vboost_high max v(xdut.vboost) from={tsettle} to={tsettle+tframe}
 
 .end

@@ -92,8 +92,11 @@ cwire_outn outn vss 15f
 .tran 0.2n {tstart+samples*tcycle+2*tclk}
 
 .control
-save vdd ck bs outp outn sump sumn xsampler.b2p xsampler.b2n xsampler.botp xsampler.botn
+save vdd ck bs outp outn sump sumn xsampler.b2p xsampler.b2n xsampler.botp xsampler.botn vboost
 run
+* the rail over the record from tstart = 256 ns, which benches/rails.py holds within 3 % of 1.85 V
+meas tran vboost_low min v(vboost) from=256n
+meas tran vboost_high max v(vboost) from=256n
 let strobe = v(ck)
 let heldp = v(xsampler.b2p) - v(xsampler.botp)
 let heldn = v(xsampler.b2n) - v(xsampler.botn)

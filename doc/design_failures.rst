@@ -147,7 +147,10 @@ Power frame during the boost's start-up
    measured frame. The boost then drew 90 uA against 44 uA, and power read 0.817 mW at ss
    against 0.734 mW before; at ff_cold the latch had come up cleared before too (0.851 mW).
    The deck now starts, as the other whole-circuit decks do, from vboost = 1.85 V with the
-   start latch cleared, and gives 0.734, 0.725 and 0.746 mW at tt, ss and ff_cold.
+   start latch cleared, and gives 0.734, 0.725 and 0.746 mW at tt, ss and ff_cold. The power,
+   dc_levels, sfdr and ota_settle decks and the model bench's transistor run now measure vboost
+   over their windows, and benches/rails.py fails a run where it leaves 1.85 V ± 3 %; the power
+   deck without its initial state fails it at ss_hot (1.793 V).
 
 NaN operating point at long L
    nfet_01v8 with W = 0.42 um and L = 19.5 or 20 um gives a NaN operating point at ss_cold,
